@@ -1,0 +1,50 @@
+# DASL build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/home
+
+CELLS := cascode24 cascode77 bias_switch band_decode ptat_bias dual_band_load output_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+BENCHES := sp24 sp77 noise24 noise77 idle large yield function startup p1db
+
+.PHONY: all netlists test pytest signoff results clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem wants a .xschem folder in HOME, and keeps its undo buffer in memory
+# so that parallel runs don't collide
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test: netlists pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+# The whole sign-off, with its wall time
+signoff: netlists
+	@mkdir -p build
+	@start=$$(date +%s); \
+	signoff run signoff/dasl.toml | tee build/signoff.log; status=$$?; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Every bench once at the typical corner, as a table
+results: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/dasl.toml $$bench --corner tt > build/results_$$bench.log 2>&1 || echo "$$bench failed, see build/results_$$bench.log"; \
+	  grep -E '^[a-z0-9_]+ = ' build/results_$$bench.log | sed "s/^/$$bench /"; \
+	done
+
+clean:
+	rm -rf build

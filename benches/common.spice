@@ -1,0 +1,19 @@
+* DASL bench fixture: bond wire, bias pin, control pins and the IP
+
+.include ../spice/dasl.spice
+.include ../spice/mixer_load.spice
+
+* Bond wire from the supply source
+lbond supply bond 0.5n
+rbond bond vcc 0.2
+
+* Bench bias current, present whenever the supply is
+iref supply ibias 10u
+rref supply ibias 1meg
+cref supply ibias 0.5p
+
+* Control pins through 1 kohm
+rband band_drive band_sel 1k
+rpd pd_drive pd 1k
+
+xdut rfin24 rfin77 rfout vcc 0 ibias band_sel pd dasl
