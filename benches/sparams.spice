@@ -12,7 +12,13 @@ xpad rfout 0 mixer_pad
 .control
 set wr_singlescale
 set wr_vecnames
+* The operating point comes from a 5 us transient at full supply, so that the
+* PTAT core has started, and is refused if its mirror gate is not pulled down
+optran 0 0 0 1n 5u 0
 op
+if v(vcc) - v(xdut.pbias) < 0.3
+  echo "Error: PTAT core not running at the operating point"
+end
 sp dec 40 1e9 110e9
 wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 set appendwrite

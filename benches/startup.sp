@@ -23,12 +23,13 @@ Vruna runsa 0 pwl(0 0 1u {vdd})
 Rruna runsa runa 1k
 Vrunba runbsa 0 0
 Rrunba runbsa runba 1k
-Xa iba runa runba pbiasa sinka24 sinka77 vcca 0 ptat_bias
+Xa iba runa runba pbiasa sinka24 sinka77 sinkabuf vcca 0 ptat_bias
 XMcopya refa pbiasa vcca vcca sg13_hv_pmos w=1000u l=1u ng=200 m=1
 XQloada1 refa refa 0 0 npn13G2 Nx=1
 XQloada2 refa refa 0 0 npn13G2 Nx=1
 Vsinka24 sinka24 0 0.35
 Vsinka77 sinka77 0 1.3
+Vsinkabuf sinkabuf 0 0.9
 
 * steady supply, run held low and then released
 Vsupb supb 0 pwl(0 0 10n {vdd})
@@ -41,12 +42,13 @@ Vrunb runsb 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 Rrunb runsb runb 1k
 Vrunbb runbsb 0 pwl(0 0 10n {vdd} {release} {vdd} {release+100p} 0)
 Rrunbb runbsb runbb 1k
-Xb ibb runb runbb pbiasb sinkb24 sinkb77 vccb 0 ptat_bias
+Xb ibb runb runbb pbiasb sinkb24 sinkb77 sinkbbuf vccb 0 ptat_bias
 XMcopyb refb pbiasb vccb vccb sg13_hv_pmos w=1000u l=1u ng=200 m=1
 XQloadb1 refb refb 0 0 npn13G2 Nx=1
 XQloadb2 refb refb 0 0 npn13G2 Nx=1
 Vsinkb24 sinkb24 0 0.35
 Vsinkb77 sinkb77 0 1.3
+Vsinkbbuf sinkbbuf 0 0.9
 
 .options method=gear reltol=1e-4
 .save @n.xa.xmp2.nsg13_hv_pmos[ids] @n.xa.xmr.nsg13_hv_nmos[ids]

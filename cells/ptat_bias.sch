@@ -16,6 +16,12 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=gnd}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=gnd}
 T {one finger gives ibias/20, long L holds it from 0.3 V} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MSbuf model=sg13_hv_nmos spiceprefix=X m=1 w=1u l=4u ng=1}
+C {lab_pin.sym} 420 -230 0 1 {name=l901 lab=sinkbuf}
+C {lab_pin.sym} 380 -200 0 0 {name=l902 lab=ibias}
+C {lab_pin.sym} 420 -170 0 1 {name=l903 lab=gnd}
+C {lab_pin.sym} 420 -200 0 1 {name=l904 lab=gnd}
+T {keep-alive sink of the output buffer's cascode} 460 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MS77 model=sg13_hv_nmos spiceprefix=X m=1 w=1u l=4u ng=1}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=sink77}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ibias}
@@ -302,5 +308,6 @@ C {iopin.sym} -400 80 0 0 {name=l219 lab=run_b}
 C {iopin.sym} -400 120 0 0 {name=l220 lab=pbias}
 C {iopin.sym} -400 160 0 0 {name=l221 lab=sink24}
 C {iopin.sym} -400 200 0 0 {name=l222 lab=sink77}
+C {iopin.sym} -400 220 0 0 {name=l225 lab=sinkbuf}
 C {iopin.sym} -400 240 0 0 {name=l223 lab=vcc}
 C {iopin.sym} -400 280 0 0 {name=l224 lab=gnd}

@@ -52,23 +52,39 @@ def coil_losses(inductance, q, f_a=24e9, f_b=81e9):
 
 
 def state_matrices(v, scale=1.0):
-    """State model with node voltages (load, mid) and coil currents (L2, L1)."""
+    """State model with node voltages (load, mid), coil currents (L2, L1) and
+    the voltage on the lossy part of the load node's parasitic capacitance.
+
+    The devices on the load node are a constant conductance g0 and a branch
+    c_lossy in series with r_lossy (the buffer input and the cascode
+    collectors), so that their conductance grows with frequency as measured.
+    c_lossy is part of c2 and follows the same corner scale.
+    """
     c1, c2 = v["c1"] * scale, v["c2"] * scale
+    c_lossy, r_lossy = v.get("c_lossy", 0.0) * scale, v.get("r_lossy", 0.0)
+    c_plain = c2 - c_lossy
     g2 = v["g2"]
     g1 = v["g1"]
-    a = np.array([
-        [-g2 / c2, g2 / c2, -1.0 / c2, 0.0],
-        [g2 / c1, -(g1 + g2) / c1, 1.0 / c1, -1.0 / c1],
-        [1.0 / v["l2"], -1.0 / v["l2"], -v["rs2"] / v["l2"], 0.0],
-        [0.0, 1.0 / v["l1"], 0.0, -v["rs1"] / v["l1"]],
-    ])
-    b = np.array([1.0 / c2, 0.0, 0.0, 0.0])
+    g0 = v.get("g0", 0.0)
+    a = np.zeros((5, 5))
+    a[0, :4] = [-(g2 + g0) / c_plain, g2 / c_plain, -1.0 / c_plain, 0.0]
+    a[1, :4] = [g2 / c1, -(g1 + g2) / c1, 1.0 / c1, -1.0 / c1]
+    a[2, :4] = [1.0 / v["l2"], -1.0 / v["l2"], -v["rs2"] / v["l2"], 0.0]
+    a[3, :4] = [0.0, 1.0 / v["l1"], 0.0, -v["rs1"] / v["l1"]]
+    if c_lossy > 0:
+        a[0, 0] -= 1.0 / (r_lossy * c_plain)
+        a[0, 4] = 1.0 / (r_lossy * c_plain)
+        a[4, 0] = 1.0 / (r_lossy * c_lossy)
+        a[4, 4] = -1.0 / (r_lossy * c_lossy)
+    else:
+        a[4, 4] = -1.0
+    b = np.array([1.0 / c_plain, 0.0, 0.0, 0.0, 0.0])
     return a, b
 
 
 def impedance(v, freq, scale=1.0):
     a, b = state_matrices(v, scale)
-    x = np.linalg.solve(1j * TWO_PI * freq * np.eye(4) - a, b)
+    x = np.linalg.solve(1j * TWO_PI * freq * np.eye(5) - a, b)
     return x[0]
 
 
@@ -97,21 +113,23 @@ def peaks(v, scale=1.0, f_start=5e9, f_stop=150e9, points=6000):
     return found
 
 
-def network(l1, l2, c1, c2, q, r_mid, r_load):
+def network(l1, l2, c1, c2, q, r_mid, r_load, loss=None):
     rs1, rp1 = coil_losses(l1, q)
     rs2, rp2 = coil_losses(l2, q)
     g1 = 1.0 / rp1 + (1.0 / r_mid if r_mid else 0.0)
     g2 = 1.0 / rp2 + (1.0 / r_load if r_load else 0.0)
-    return {"l1": l1, "l2": l2, "c1": c1, "c2": c2, "rs1": rs1, "rs2": rs2,
-            "g1": g1, "g2": g2, "r_mid": r_mid, "r_load": r_load}
+    v = {"l1": l1, "l2": l2, "c1": c1, "c2": c2, "rs1": rs1, "rs2": rs2,
+         "g1": g1, "g2": g2, "r_mid": r_mid, "r_load": r_load}
+    v.update(loss or {})
+    return v
 
 
-def size_shunts(l1, l2, c1, c2, q, q_target):
+def size_shunts(l1, l2, c1, c2, q, q_target, loss=None):
     """Find rppd shunts across L1 (r_mid) and L2 (r_load) for loaded Q q_target."""
     x = np.array([math.log(500.0), math.log(500.0)])
     for _ in range(60):
         def err(y):
-            p = poles(network(l1, l2, c1, c2, q, math.exp(y[0]), math.exp(y[1])))
+            p = poles(network(l1, l2, c1, c2, q, math.exp(y[0]), math.exp(y[1]), loss))
             return np.array([math.log(p[0][1] / q_target), math.log(p[1][1] / q_target)])
         e = err(x)
         if np.max(np.abs(e)) < 1e-6:
@@ -124,20 +142,20 @@ def size_shunts(l1, l2, c1, c2, q, q_target):
         step = np.linalg.lstsq(jac, -e, rcond=None)[0]
         x = x + np.clip(step, -1.0, 1.0)
     r_mid, r_load = math.exp(x[0]), math.exp(x[1])
-    p = poles(network(l1, l2, c1, c2, q, r_mid, r_load))
+    p = poles(network(l1, l2, c1, c2, q, r_mid, r_load, loss))
     if abs(p[0][1] - q_target) > 0.05 * q_target or abs(p[1][1] - q_target) > 0.05 * q_target:
         raise DesignError("loaded Q %.1f cannot be reached with shunts on coil Q %.1f" % (q_target, q))
     return r_mid, r_load
 
 
-def design(c_parasitic, c2_added, c1_ratio, f_low, f_high, q, q_target):
+def design(c_parasitic, c2_added, c1_ratio, f_low, f_high, q, q_target, loss=None):
     c2 = c_parasitic + c2_added
     c1 = c1_ratio * c2
     target_low, target_high = f_low, f_high
     for _ in range(20):
         l1, l2 = lossless_values(target_low, target_high, c1, c2)
-        r_mid, r_load = size_shunts(l1, l2, c1, c2, q, q_target)
-        v = network(l1, l2, c1, c2, q, r_mid, r_load)
+        r_mid, r_load = size_shunts(l1, l2, c1, c2, q, q_target, loss)
+        v = network(l1, l2, c1, c2, q, r_mid, r_load, loss)
         found = peaks(v)
         if len(found) != 2:
             raise DesignError("loaded network shows %d peaks instead of 2" % len(found))
@@ -184,11 +202,22 @@ def main(argv=None):
     parser.add_argument("--f-low", type=positive_float, default=24.125e9)
     parser.add_argument("--f-high", type=positive_float, default=79.5e9)
     parser.add_argument("--max-fall-db", type=positive_float, default=1.5)
+    parser.add_argument("--g-parasitic", type=float, default=0.0,
+                        help="constant conductance of the devices on the load node (S)")
+    parser.add_argument("--c-lossy", type=float, default=0.0,
+                        help="part of c_parasitic that sits behind a series resistance (F)")
+    parser.add_argument("--r-lossy", type=float, default=0.0,
+                        help="series resistance of that part (ohm)")
     args = parser.parse_args(argv)
+    if min(args.g_parasitic, args.c_lossy, args.r_lossy) < 0 or args.c_lossy >= args.c_parasitic \
+            or (args.c_lossy > 0) != (args.r_lossy > 0):
+        print("error: need 0 <= c_lossy < c_parasitic, and r_lossy > 0 exactly when c_lossy is", file=sys.stderr)
+        return 2
+    loss = {"g0": args.g_parasitic, "c_lossy": args.c_lossy, "r_lossy": args.r_lossy}
 
     try:
         v = design(args.c_parasitic, args.c2_added, args.c1_ratio, args.f_low,
-                   args.f_high, args.coil_q, args.q_loaded)
+                   args.f_high, args.coil_q, args.q_loaded, loss)
     except DesignError as exc:
         print("error: %s" % exc, file=sys.stderr)
         return 2
