@@ -39,12 +39,17 @@ signoff: netlists
 	signoff run signoff/dasl.toml | tee build/signoff.log; status=$$?; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Every bench once at the typical corner, as a table
-results: netlists
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/dasl.toml $$bench --corner tt > build/results_$$bench.log 2>&1 || echo "$$bench failed, see build/results_$$bench.log"; \
-	  grep -E '^[a-z0-9_]+ = ' build/results_$$bench.log | sed "s/^/$$bench /"; \
-	done
+# Every bench once at the typical corner, then the table of their figures
+RESULTS := $(BENCHES:%=build/results/%/spec/values.csv)
+
+results: $(RESULTS)
+	@python3 tools/results_table.py $(RESULTS) | tee build/results/table.md
+
+build/results/%/spec/values.csv: netlists
+	@rm -rf build/results/$*
+	@mkdir -p build/results
+	-signoff sim signoff/dasl.toml $* --corner tt --out build/results/$* > build/results/$*.log 2>&1
+	@test -s $@ || { echo "$* gave no figures, see build/results/$*.log"; tail -n 5 build/results/$*.log; exit 1; }
 
 clean:
 	rm -rf build

@@ -19,5 +19,8 @@ setplot noise1
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max_db = vecmax(nf)
 print nf_max_db
+set wr_singlescale
+set wr_vecnames
+wrdata nf.dat nf
 .endc
 .end

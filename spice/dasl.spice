@@ -28,8 +28,8 @@ xbias ibias run run_b pbias mid24 mid77 buffer_mid vcc gnd ptat_bias
 
 * Shared fourth-order load
 xload load mid vcc gnd dual_band_load
-xl1 mid vcc coil l=64.21p
-xl2 load mid coil l=36.60p
+xl1 mid vcc coil l=64.63p
+xl2 load mid coil l=41.12p
 
 * Output buffer with its peaking and match coils
 xbuffer load col rtop match rfout buffer_mid pbias vcc gnd output_buffer

@@ -1,0 +1,98 @@
+Design failures
+===============
+
+Each entry is a failure met while building DASL, with its cause and the fix.
+Figures are from the schematic, run with ``signoff sim`` at the corner named.
+
+Load design: the C1 to C2 condition of the plan is inverted
+-----------------------------------------------------------
+
+The plan asks for C1 at most about 2.2 times the total C2. Solving the pole
+sum and product of the ladder for L1 gives a real root only while
+C2/C1 is at most (r + 1/r)^2/4 - 1, with r the ratio of the two pole
+frequencies, which is 2.24 for 24.125 and 79.5 GHz. C1 must therefore be at
+least 0.45 times the total C2, and a large C1 is the easy side.
+``tools/load_design.py`` checks the condition in this form and the test
+``test_load_design.py`` covers both sides of it.
+
+Load design: upper pole at 80 GHz loses too much at the corners
+---------------------------------------------------------------
+
+With the upper pole at 80 GHz the corner report of ``load_design.py`` gave a
+fall of 1.52 to 1.62 dB at 77 GHz with all capacitance at 1.1 times nominal,
+against the 1.5 dB allowed. Moving the pole to 79.5 GHz centres the band and
+brings the worst fall to 1.41 dB.
+
+PTAT core current 3 percent high
+--------------------------------
+
+The first R1 of the delta-Vbe core gave 20.6 uA at tt. R1 was lengthened to
+5.15 um, which gives 20.0 uA.
+
+Start-up bench printed an empty figure
+--------------------------------------
+
+The startup bench printed ``settle_us =`` with no value when a measure
+failed, which reads as a garbled figure rather than a missing one. Each
+measure is now preset and tested, and the line is printed only with a value.
+
+Operating point of the whole IP does not converge
+-------------------------------------------------
+
+With the PTAT loop, its start-up switch and the decode gates together,
+ngspice's gmin and source stepping failed at every corner, and its default
+transient operating point (100 ns steps) stopped with "timestep too small".
+Each block alone converged. The fix has two parts. The option rshunt=1e10
+gives every node a 10 Gohm path to ground, which passes 0.15 nA at 1.5 V and
+no figure notices. The AC and noise benches take their operating point from
+``optran 0 0 0 1n 5u 0``, a 5 us transient at full supply with 1 ns steps,
+which is how the IP starts on a bench, and refuse it when the PTAT mirror
+gate has not been pulled down.
+
+Common-emitter buffer loads the shared load
+-------------------------------------------
+
+The first buffer (four units at 1.1 mA, 12 ohm degeneration, 100 ohm collector
+resistor) gave S21 of 5.8 dB at 77 to 81 GHz at tt against the 8 dB limit.
+Probing the load node with the load network removed showed why. The buffer's
+Miller capacitance and the real part of its input put 52 fF and 12 mS
+(83 ohm) on the load node at 80 GHz, against 82 fF and 2.8 mS from both
+cascodes together, so the upper resonance could not reach a loaded Q of 4
+and the load node gave 28 ohm instead of 40. The buffer was made a cascode
+(five common-emitter units under five common-base units with their bases at
+vcc), which halves its input loss.
+
+Cascode buffer saturates at ss_hot
+----------------------------------
+
+With the cascode buffer and the 100 ohm collector resistor, the common-base
+device was left 0.21 V at ss_hot, because the PTAT current grows by a third
+at 125 C while its Vbe falls to 0.7 V. S21 at 77 GHz fell to 4.4 dB at
+ss_hot. The collector resistor was cut to 30 ohm and the series peaking coil
+raised to 450 pH, so that the collector still sees a high impedance at
+79 GHz. The match coil was raised to 200 pH to match that impedance to
+50 ohm. The common-base device now keeps 0.61 V at ss_hot, and S21 over 77 to
+81 GHz is 17.8 dB at tt and 11.1 dB at ss_hot.
+
+Noise figure at 77 to 81 GHz misses 7 dB at ss_hot
+-------------------------------------------------
+
+The noise figure is 5.7 dB at tt and 8.5 dB at ss_hot, against 7 dB. A
+``.noise`` breakdown at 79 GHz and tt puts about 45 percent of the output
+noise in the 77 GHz input device and about a third in the buffer's
+common-emitter units, because the first stage gives the load node only about
+unit voltage gain from the source. The attempts so far, each at tt and
+ss_hot with the rest of the IP as built:
+
+#. Input device of six units at 0.67 mA (cascode of twelve), so that its fT
+   is higher at 125 C: 8.6 dB at ss_hot (worst at 77 GHz, 8.3 dB at 81 GHz)
+   and 6.2 dB at tt.
+#. Bias mirror raised by a third (input device 5.3 mA): 8.1 dB at ss_hot and
+   5.3 dB at tt, and the 77 GHz mode then needs about 17.7 mW of the 18 mW
+   allowed. With the mirror raised by 60 percent and the buffer cut to
+   1 mA of reference, 8.0 dB.
+#. Input device of ten units at the raised mirror: 8.1 dB at ss_hot and
+   5.1 dB at tt.
+
+None reaches 7 dB. The row stays on the pending list with the built
+design's 8.5 dB.
