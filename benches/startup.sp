@@ -1,12 +1,4 @@
 ptat_bias start-up after a supply ramp and after power-down release
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerHBT.lib hbt_typ
-.lib cornerDIO.lib dio_tt
-.temp 27
-.param vdd=1.5
 
 .include ../build/netlist/ptat_bias.spice
 

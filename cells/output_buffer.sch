@@ -83,10 +83,10 @@ C {sg13g2_pr/cap_cmim.sym} 840 720 0 0 {name=Cbase model=cap_cmim spiceprefix=X 
 C {lab_pin.sym} 840 690 0 1 {name=l43 lab=vcc}
 C {lab_pin.sym} 840 750 0 1 {name=l44 lab=gnd}
 T {local decoupling of the common-base bases} 900 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1260 720 0 0 {name=Remit model=rsil spiceprefix=X b=0 m=1 body=gnd w=10e-6 l=3e-6}
+C {sg13g2_pr/rsil.sym} 1260 720 0 0 {name=Remit model=rsil spiceprefix=X b=0 m=1 body=gnd w=20e-6 l=7.3e-6}
 C {lab_pin.sym} 1260 690 0 1 {name=l45 lab=emit}
 C {lab_pin.sym} 1260 750 0 1 {name=l46 lab=gnd}
-T {3 ohm light degeneration} 1320 710 0 0 0.2 0.2 {}
+T {3 ohm light degeneration, wide for the current density} 1320 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=Rcol model=rsil spiceprefix=X b=0 m=1 body=gnd w=4e-6 l=15.93e-6}
 C {lab_pin.sym} 0 850 0 1 {name=l47 lab=col}
 C {lab_pin.sym} 0 910 0 1 {name=l48 lab=rtop}
@@ -104,10 +104,10 @@ C {lab_pin.sym} 400 1120 0 0 {name=l54 lab=rbase}
 C {lab_pin.sym} 440 1150 0 1 {name=l55 lab=remit}
 C {lab_pin.sym} 440 1120 0 1 {name=l56 lab=gnd}
 T {second unit halves the mirror mismatch} 480 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 840 1120 0 0 {name=Rref_emit model=rsil spiceprefix=X b=0 m=1 body=gnd w=4e-6 l=3e-6}
+C {sg13g2_pr/rsil.sym} 840 1120 0 0 {name=Rref_emit model=rsil spiceprefix=X b=0 m=1 body=gnd w=8e-6 l=7.32e-6}
 C {lab_pin.sym} 840 1090 0 1 {name=l57 lab=remit}
 C {lab_pin.sym} 840 1150 0 1 {name=l58 lab=gnd}
-T {7.5 ohm, 5/2 of Remit} 900 1110 0 0 0.2 0.2 {}
+T {7.5 ohm, 5/2 of Remit, at the current density of Remit} 900 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 1120 0 0 {name=Rref_base model=rppd spiceprefix=X b=0 m=1 body=gnd w=1e-6 l=9.46e-6}
 C {lab_pin.sym} 1260 1090 0 1 {name=l59 lab=rbias}
 C {lab_pin.sym} 1260 1150 0 1 {name=l60 lab=rbase}

@@ -72,13 +72,26 @@ ss_hot. The collector resistor was cut to 30 ohm and the series peaking coil
 raised to 450 pH, so that the collector still sees a high impedance at
 79 GHz. The match coil was raised to 200 pH to match that impedance to
 50 ohm. The common-base device now keeps 0.61 V at ss_hot, and S21 over 77 to
-81 GHz is 17.8 dB at tt and 11.1 dB at ss_hot.
+81 GHz went to 17.8 dB at tt and 11.1 dB at ss_hot.
+
+Shunt resistors of the load add noise
+-------------------------------------
+
+With the cascode buffer the load node carries less loss (125 fF, and 9.3 mS
+at 80 GHz instead of 24 mS), so ``load_design.py`` at a loaded Q of 4 put a
+326 ohm shunt across L2 instead of 1.1 kohm. The noise figure at 77 to
+81 GHz rose from 5.7 to 6.6 dB at tt, because the shunt's noise current
+reaches the output with the full load gain, and S21 at ss_hot fell from
+11.1 to 9.4 dB. The load was resized for a loaded Q of 4.5 with C1 at four
+times the total C2, which still keeps the corner fall at 1.44 dB and gives
+both peaks about 57 ohm. The noise figure is 4.8 dB at tt, and S21 over 77
+to 81 GHz is 19.7 dB at tt and 10.3 dB at ss_hot.
 
 Noise figure at 77 to 81 GHz misses 7 dB at ss_hot
 -------------------------------------------------
 
-The noise figure is 5.7 dB at tt and 8.5 dB at ss_hot, against 7 dB. A
-``.noise`` breakdown at 79 GHz and tt puts about 45 percent of the output
+With the first cascode buffer the noise figure was 5.7 dB at tt and 8.5 dB
+at ss_hot, against 7 dB. A ``.noise`` breakdown at 79 GHz and tt put about 45 percent of the output
 noise in the 77 GHz input device and about a third in the buffer's
 common-emitter units, because the first stage gives the load node only about
 unit voltage gain from the source. The attempts so far, each at tt and
@@ -94,5 +107,6 @@ ss_hot with the rest of the IP as built:
 #. Input device of ten units at the raised mirror: 8.1 dB at ss_hot and
    5.1 dB at tt.
 
-None reaches 7 dB. The row stays on the pending list with the built
-design's 8.5 dB.
+None reaches 7 dB. The resized load of the previous section brought the
+built design to 4.8 dB at tt and 8.2 dB at ss_hot, so the row stays on the
+pending list with 8.2 dB.
