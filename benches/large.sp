@@ -87,7 +87,9 @@ reset
 optran 0 0 0 2n 4u 0
 let tone_start = 100p + 6 * period24
 let tone_stop = tone_start + 40 * period24
-let tone_step = period24 / 40
+* At ff_hot the 24 GHz case stalls in the saturated buffer cascode with a
+* step of 1/40 period, so this case runs at 1/100
+let tone_step = period24 / 100
 tran $&tone_step $&tone_stop 0 $&tone_step
 let op_24 = missing
 meas tran op_24 avg i(vsupply) from=0 to=100p > /dev/null

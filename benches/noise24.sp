@@ -2,25 +2,35 @@
 .include common.spice
 .param band=0
 .include noise.spice
-vsrc source 0 dc 0 ac 1
-rsrc source rfin24 50 noisy=0
+* The port source is noiseless in .noise, like the idle and output terminations
+vsrc rfin24 0 dc 0 ac 1 portnum 1 z0 50
 ridle rfin77 0 50 noisy=0
 
 .control
-* The operating point comes from a 5 us transient at full supply, so that the
-* PTAT core has started, and is refused if its mirror gate is not pulled down
-optran 0 0 0 1n 5u 0
-op
-if v(vcc) - v(xdut.pbias) < 0.3
-  echo "Error: PTAT core not running at the operating point"
+if $?dasl_second_pass
+  * Second pass: Newton from the nodeset of the first pass
+  op
+  if v(vcc) - v(xdut.pbias) < 0.3
+    echo "Error: PTAT core not running at the operating point"
+  end
+  noise v(rfout) vsrc lin 11 24e9 24.25e9
+  setplot previous
+  let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+  let nf_max_db = vecmax(nf)
+  print nf_max_db
+  set wr_singlescale
+  set wr_vecnames
+  wrdata nf.dat nf
+else
+  * First pass: a transient operating point, whose node voltages become the
+  * nodeset of the second pass (see sparams.spice)
+  optran 0 0 0 1n 5u 0
+  op
+  print all > first_pass.txt
+  shell sh $ROOT/tools/second_pass.sh
+  set dasl_second_pass
+  optran 1 1 1 100n 10u 0
+  source second_pass.sp
 end
-noise v(rfout) vsrc lin 11 24e9 24.25e9
-setplot noise1
-let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
-let nf_max_db = vecmax(nf)
-print nf_max_db
-set wr_singlescale
-set wr_vecnames
-wrdata nf.dat nf
 .endc
 .end

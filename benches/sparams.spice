@@ -12,18 +12,33 @@ xpad rfout 0 mixer_pad
 .control
 set wr_singlescale
 set wr_vecnames
-* The operating point comes from a 5 us transient at full supply, so that the
-* PTAT core has started, and is refused if its mirror gate is not pulled down
-optran 0 0 0 1n 5u 0
-op
-if v(vcc) - v(xdut.pbias) < 0.3
-  echo "Error: PTAT core not running at the operating point"
+if $?dasl_second_pass
+  * Second pass: Newton from the nodeset of the first pass, refused if the
+  * PTAT core is not running
+  op
+  if v(vcc) - v(xdut.pbias) < 0.3
+    echo "Error: PTAT core not running at the operating point"
+  end
+  sp dec 40 1e9 110e9
+  wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+  set appendwrite
+  sp lin 11 24e9 24.25e9
+  wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+  sp lin 17 77e9 81e9
+  wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+else
+  * First pass: the whole IP has no DC solution from a zero start, and the
+  * small-signal state left by a transient operating point is not to be
+  * trusted (it moved S21 by up to 2.5 dB with the transient's step). So a
+  * 5 us transient at full supply starts the PTAT core, its node voltages
+  * become the nodeset of this deck, and the second pass finds the DC
+  * operating point by Newton from there.
+  optran 0 0 0 1n 5u 0
+  op
+  print all > first_pass.txt
+  shell sh $ROOT/tools/second_pass.sh
+  set dasl_second_pass
+  optran 1 1 1 100n 10u 0
+  source second_pass.sp
 end
-sp dec 40 1e9 110e9
-wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
-set appendwrite
-sp lin 11 24e9 24.25e9
-wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
-sp lin 17 77e9 81e9
-wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 .endc

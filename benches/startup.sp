@@ -67,7 +67,8 @@ let erra = abs(corea - finala) / (0.02 * finala)
 let erra = erra + lega / (0.01 * finala) + 10 * (legenda > 0.01 * finala)
 let errb = abs(coreb - finalb) / (0.02 * finalb)
 let errb = errb + legb / (0.01 * finalb) + 10 * (legendb > 0.01 * finalb)
-* a failed measure keeps the value set here, so settle_us is then not printed
+* a failed measure keeps the value set here, and a run that never settles
+* reads as an infinite settling time
 let settlea = -1
 let settleb = -1
 meas tran settlea when erra=1 fall=last
@@ -76,7 +77,8 @@ if settlea > 0 & settleb > 0
   let settle = max(settlea, settleb - 2u) * 1e6
   echo "settle_us = $&settle"
 else
-  echo "Error: start-up leg never releases, no settle_us"
+  echo "note: the start-up leg or the core current has not settled by the end of the run"
+  echo "settle_us = inf"
 end
 
 * final currents

@@ -13,22 +13,33 @@ xpad rfout 0 mixer_pad
 .control
 set wr_singlescale
 set wr_vecnames
-* The operating point comes from a 5 us transient at full supply, so that the
-* PTAT core has started, and is refused if its mirror gate is not pulled down
-optran 0 0 0 1n 5u 0
-op
-if v(vcc) - v(xdut.pbias) < 0.3
-  echo "Error: PTAT core not running at the operating point"
+if $?dasl_second_pass
+  * Second pass: Newton from the nodeset of the first pass, 24 GHz mode and
+  * then 77 GHz mode
+  op
+  if v(vcc) - v(xdut.pbias) < 0.3 | v(xdut.en24) < 0.5 * v(vcc)
+    echo "Error: 24 GHz mode not established at the operating point"
+  end
+  sp lin 11 24e9 24.25e9
+  wrdata yield24.dat S_1_1 S_1_3 S_3_1 S_3_3
+  alterparam band=1
+  reset
+  op
+  if v(vcc) - v(xdut.pbias) < 0.3 | v(xdut.en77) < 0.5 * v(vcc)
+    echo "Error: 77 GHz mode not established at the operating point"
+  end
+  sp lin 17 77e9 81e9
+  wrdata yield77.dat S_2_2 S_2_3 S_3_2 S_3_3
+else
+  * First pass: a transient operating point, whose node voltages become the
+  * nodeset of the second pass (see sparams.spice)
+  optran 0 0 0 1n 5u 0
+  op
+  print all > first_pass.txt
+  shell sh $ROOT/tools/second_pass.sh
+  set dasl_second_pass
+  optran 1 1 1 100n 10u 0
+  source second_pass.sp
 end
-sp lin 11 24e9 24.25e9
-wrdata yield24.dat S_1_1 S_1_3 S_3_1 S_3_3
-alterparam band=1
-reset
-op
-if v(vcc) - v(xdut.pbias) < 0.3
-  echo "Error: PTAT core not running at the operating point"
-end
-sp lin 17 77e9 81e9
-wrdata yield77.dat S_2_2 S_2_3 S_3_2 S_3_3
 .endc
 .end

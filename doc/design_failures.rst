@@ -40,14 +40,43 @@ Operating point of the whole IP does not converge
 -------------------------------------------------
 
 With the PTAT loop, its start-up switch and the decode gates together,
-ngspice's gmin and source stepping failed at every corner, and its default
-transient operating point (100 ns steps) stopped with "timestep too small".
-Each block alone converged. The fix has two parts. The option rshunt=1e10
-gives every node a 10 Gohm path to ground, which passes 0.15 nA at 1.5 V and
-no figure notices. The AC and noise benches take their operating point from
-``optran 0 0 0 1n 5u 0``, a 5 us transient at full supply with 1 ns steps,
-which is how the IP starts on a bench, and refuse it when the PTAT mirror
-gate has not been pulled down.
+ngspice's gmin and source stepping failed at every corner from a zero
+start, and its default transient operating point (100 ns steps) stopped
+with "timestep too small". Each block alone converged. Two changes made the
+operating point reliable. The option rshunt=1e10 gives every node a 10 Gohm
+path to ground, which passes 0.15 nA at 1.5 V and no figure notices. The AC,
+noise and yield benches then run in two passes: a 5 us transient at full
+supply with 1 ns steps (``optran 0 0 0 1n 5u 0``) starts the PTAT core, its
+node voltages become the nodeset of a copy of the deck
+(``tools/second_pass.sh``), and the second pass finds the DC operating
+point by Newton with gmin stepping from there, and refuses it when the PTAT
+mirror gate is not pulled down.
+
+The first version stopped after the transient operating point. Its node
+voltages were right, but the small-signal state it left behind was not:
+S21 at 24 GHz moved by up to 2.5 dB with the transient's step, and with a
+resistor-and-source input instead of a port the noise bench read 13.8 dB
+instead of 2.9 dB at tt, because the input no longer showed its match. The
+same deck from the Newton operating point gives 22.2 dB and 2.9 dB, in line
+with the function bench's transient gain.
+
+Large bench stalls at ff_hot
+----------------------------
+
+At ff_hot the 24 GHz case of the large bench stopped with "timestep too
+small" 0.8 ns into the tone, in the buffer's common-base device, which the
+-10 dBm input drives deep into saturation. Changing the integration method
+or loosening reltol did not help. A step limit of 1/100 of the period
+instead of 1/40 does, and the 24 GHz case now runs at that step.
+
+Planted start-up fault reads as a broken bench
+----------------------------------------------
+
+The startup bench printed an error and no figure when the start-up leg
+never released, so the planted fault of a leg that stays on showed up as a
+bench that could not run rather than as a missed row. A leg or core current
+that has not settled by the end of the run now reads as an infinite settling
+time, with a note, so that the row fails.
 
 Common-emitter buffer loads the shared load
 -------------------------------------------

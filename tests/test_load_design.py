@@ -81,3 +81,24 @@ def test_impossible_capacitor_ratio_fails():
 def test_garbled_input_fails(args):
     result = run(*args)
     assert result.returncode != 0
+
+
+def test_lossy_parasitic_lowers_only_the_peaks():
+    l1, l2 = load_design.lossless_values(24e9, 77e9, 400e-15, 130e-15)
+    plain = lossless(l1, l2, 400e-15, 130e-15)
+    tiny = dict(plain, c_lossy=40e-15, r_lossy=1e-3)
+    lossy = dict(plain, c_lossy=40e-15, r_lossy=20.0, g0=1e-3)
+    for f in (10e9, 50e9, 100e9):
+        assert abs(load_design.impedance(tiny, f)) == pytest.approx(abs(load_design.impedance(plain, f)), rel=1e-3)
+    for f in (24e9, 77e9):
+        assert abs(load_design.impedance(lossy, f)) < 0.5 * abs(load_design.impedance(plain, f))
+    found = load_design.peaks(lossy, points=20000)
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(24e9, rel=0.03)
+    assert found[1][0] == pytest.approx(77e9, rel=0.03)
+
+
+def test_lossy_part_larger_than_the_parasitic_fails():
+    result = run("--c-parasitic", "100e-15", "--c-lossy", "120e-15", "--r-lossy", "10")
+    assert result.returncode == 2
+    assert "c_lossy" in result.stderr
