@@ -13,7 +13,7 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 BENCHES := sp24 sp77 noise24 noise77 idle large yield function startup p1db
 
-.PHONY: all netlists test pytest signoff results clean
+.PHONY: all netlists test pytest signoff results datasheet-plots clean
 
 all: netlists
 
@@ -50,6 +50,13 @@ build/results/%/spec/values.csv: netlists
 	@mkdir -p build/results
 	-signoff sim signoff/dasl.toml $* --corner tt --out build/results/$* > build/results/$*.log 2>&1
 	@test -s $@ || { echo "$* gave no figures, see build/results/$*.log"; tail -n 5 build/results/$*.log; exit 1; }
+
+# Datasheet plots from the last signoff run; the load arguments are those
+# that cells/dual_band_load.sch names
+LOAD_ARGS := --c-parasitic 125e-15 --c2-added 5e-15 --g-parasitic 0.87e-3 --c-lossy 43e-15 --r-lossy 19 --q-loaded 4.5 --c1-ratio 4
+
+datasheet-plots:
+	python3 tools/plot_datasheet.py build/signoff/dasl --out doc/img $(LOAD_ARGS)
 
 clean:
 	rm -rf build

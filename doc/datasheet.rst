@@ -101,7 +101,212 @@ Corners
 Results
 -------
 
-RESULTS_TABLE
+All figures are from the schematic, from the ``signoff run
+signoff/dasl.toml`` of 2026-12-22 18:10 UTC. ``off_path_ic`` is taken at
+125 C with each corner's process and supply. The noise figure at 77 to
+81 GHz misses its limit at ss_hot, the model is not built yet, and the input
+P1dB transient stalls at tt and ff_hot in the saturated buffer cascode
+above -18 dBm, so that stretch row has figures at two corners only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Unit
+     - Status
+   * - s21_24g
+     - ≥ 12
+     - 22.22
+     - 19.05
+     - 16.98
+     - 23.46
+     - dB
+     - met
+   * - s21_77g
+     - ≥ 8
+     - 19.88
+     - 15.68
+     - 10.44
+     - 21.83
+     - dB
+     - met
+   * - nf_77g
+     - ≤ 7
+     - 4.821
+     - 4.906
+     - 8.156
+     - 5.246
+     - dB
+     - missed at ss_hot, pending
+   * - nf_24g
+     - ≤ 4.5 (stretch)
+     - 2.867
+     - 2.73
+     - 4.279
+     - 3.216
+     - dB
+     - met
+   * - s11_24g
+     - ≤ -7
+     - -19.03
+     - -19.25
+     - -15.46
+     - -19.84
+     - dB
+     - met
+   * - s11_77g
+     - ≤ -7
+     - -21.67
+     - -18.82
+     - -16.36
+     - -22.94
+     - dB
+     - met
+   * - isolation_24port_at_24g
+     - ≤ -15
+     - -43.07
+     - -45.04
+     - -42.79
+     - -41.94
+     - dB
+     - met
+   * - isolation_24port_at_77g
+     - ≤ -15
+     - -46.05
+     - -47.45
+     - -47.72
+     - -45.01
+     - dB
+     - met
+   * - k_24mode
+     - ≥ 1
+     - 27.03
+     - 36
+     - 49.09
+     - 19.38
+     -  
+     - met
+   * - k_77mode
+     - ≥ 1
+     - 14.87
+     - 21.28
+     - 27.34
+     - 11.05
+     -  
+     - met
+   * - delta_24mode
+     - ≤ 1
+     - 0.8664
+     - 0.8569
+     - 0.8059
+     - 0.8739
+     -  
+     - met
+   * - delta_77mode
+     - ≤ 1
+     - 0.868
+     - 0.8586
+     - 0.8043
+     - 0.8759
+     -  
+     - met
+   * - off_path_ic
+     - ≤ 1
+     - 0.5473
+     - 0.5327
+     - 0.5327
+     - 0.5616
+     - uA
+     - met
+   * - power_24mode
+     - ≤ 18
+     - 12.46
+     -  
+     -  
+     -  
+     - mW
+     - met
+   * - power_77mode
+     - ≤ 18
+     - 14.6
+     -  
+     -  
+     -  
+     - mW
+     - met
+   * - gain_yield
+     - ≥ 0.95
+     -  
+     - 1 (40 samples)
+     -  
+     -  
+     -  
+     - met
+   * - vce_input_min
+     - ≥ 0.3
+     - 0.4907
+     - 0.3284
+     - 0.4641
+     - 0.6935
+     - V
+     - met
+   * - vce_peak
+     - ≤ 1.6
+     -  
+     -  
+     -  
+     - 1.445
+     - V
+     - met
+   * - function_typical
+     - ≥ 2
+     - 2
+     -  
+     -  
+     -  
+     -  
+     - met
+   * - function
+     - ≥ 2
+     - 2
+     - 2
+     - 2
+     - 2
+     -  
+     - met
+   * - startup
+     - ≤ 5
+     - 1.465
+     - 1.744
+     - 1.546
+     - 1.256
+     - us
+     - met
+   * - model_gain_77g
+     - ≤ 1
+     -  
+     -  
+     -  
+     -  
+     - dB
+     - not built, pending
+   * - ip1db_79g
+     - ≥ -20 (stretch)
+     -  
+     - -19.58
+     - -15.46
+     -  
+     - dBm
+     - no figure at tt and ff_hot (transient stalls), stretch
+
+Other figures of the same run: supply current in power-down 12.6 uA at tt,
+band-change settling of the 77 GHz input base 48 ns at tt and 65 ns at
+ss_cold, start-up of the PTAT core 1.47 us at tt.
 
 Plots
 -----

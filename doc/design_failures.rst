@@ -69,6 +69,19 @@ small" 0.8 ns into the tone, in the buffer's common-base device, which the
 or loosening reltol did not help. A step limit of 1/100 of the period
 instead of 1/40 does, and the 24 GHz case now runs at that step.
 
+Input P1dB transient stalls in the buffer cascode
+-------------------------------------------------
+
+With the cascode buffer, the p1db bench stops with "timestep too small" in
+the buffer's common-base device at tt (at the -16 or -18 dBm level) and at
+ff_hot (-20 dBm), where the collector swing drives that device into
+saturation. Tighter breakpoints (1/28 to 1/64 period), method=trap, a
+looser reltol and more iterations did not help. The bench gives figures at
+ss_cold (-19.6 dBm) and ss_hot (-15.5 dBm). The row is a stretch row and
+stays a listed miss at tt and ff_hot. The bench measures compression
+against a -40 dBm reference window, so that a gain already compressed at
+the lowest swept level is not taken for the small-signal gain.
+
 Planted start-up fault reads as a broken bench
 ----------------------------------------------
 

@@ -81,7 +81,8 @@ def noise_plot(root, out):
 
 def load_plot(args, out):
     loss = {"g0": args.g_parasitic, "c_lossy": args.c_lossy, "r_lossy": args.r_lossy}
-    v = load_design.design(args.c_parasitic, args.c2_added, 3.0, 24.125e9, 79.5e9, 15.0, 4.0, loss)
+    v = load_design.design(args.c_parasitic, args.c2_added, args.c1_ratio, 24.125e9, 79.5e9, 15.0,
+                           args.q_loaded, loss)
     freqs = np.linspace(10e9, 110e9, 600)
     fig, ax = plt.subplots(figsize=(6, 3), dpi=100)
     for scale, style in ((0.9, "--"), (1.0, "-"), (1.1, ":")):
@@ -106,6 +107,8 @@ def main(argv=None):
     parser.add_argument("--g-parasitic", type=float, default=0.0)
     parser.add_argument("--c-lossy", type=float, default=0.0)
     parser.add_argument("--r-lossy", type=float, default=0.0)
+    parser.add_argument("--q-loaded", type=float, default=4.0)
+    parser.add_argument("--c1-ratio", type=float, default=3.0)
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
