@@ -70,5 +70,5 @@ Wall time of the whole sign-off
 Review finding 5. The ``signoff run`` above took 325 s of wall time on
 8 cores, with the planted fault's runs taken from the tool's cache of an
 earlier run. Run alone, the fault's runs of the startup bench at four
-corners took 308 s. The time that ``.ci/run`` prints on a clean clone is
-in the README.
+corners took 308 s. On a clean clone with an empty HOME, ``bash .ci/run`` printed a wall
+time of 334 s for its ``signoff run``, which ended in SIGNOFF OPEN.

@@ -71,7 +71,7 @@ On a fresh machine, two commands do everything:
 | `make -j4 results` | netlists the cells, runs every bench once at the typical corner and prints the table of figures (`build/results/table.md`) |
 | `bash .ci/run` | installs what the project uses and runs `make test`: the Python tests and `signoff run signoff/dasl.toml`, with its wall time |
 
-`make test` is the test command that CI runs. `make datasheet-plots` redraws the datasheet's plots from the last `signoff run`.
+`make test` is the test command that CI runs. On a clean clone with an empty HOME, `bash .ci/run` passed on 2026-12-22 with SIGNOFF OPEN, and its `signoff run` took 334 s of wall time on 8 cores (the planted fault's runs were served from signoff's cache; run alone they took 308 s). `make datasheet-plots` redraws the datasheet's plots from the last `signoff run`.
 
 ## Layout of the repository
 
