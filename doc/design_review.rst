@@ -74,7 +74,8 @@ Figures named in the last column are recorded in ``doc/runs.rst``.
        leg that never releases.
      - moderate
      - settle_us counts only once the leg carries under 1 percent of the core
-       current; no value if it never releases.
+       current. A leg that never releases reads as an infinite settling time, so
+       the row fails.
      - startup bench (row startup) and the planted fault
        ``tests/faults/startup_leg_stuck.patch``
    * - 9
