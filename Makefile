@@ -36,7 +36,7 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists layout pytest signoff
+test: netlists layout pytest model-test signoff
 
 # The drawn core (cascode24, cascode77, bias_switch), one GDS each in build/gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -81,10 +81,6 @@ build/results/%/spec/values.csv: netlists
 	@mkdir -p build/results
 	-signoff sim signoff/dasl.toml $* --corner tt --out build/results/$* > build/results/$*.log 2>&1
 	@test -s $@ || { echo "$* gave no figures, see build/results/$*.log"; tail -n 5 build/results/$*.log; exit 1; }
-
-# Datasheet plots from the last signoff run; the load arguments are those
-# that cells/dual_band_load.sch names
-LOAD_ARGS := --c-parasitic 125e-15 --c2-added 5e-15 --g-parasitic 0.87e-3 --c-lossy 43e-15 --r-lossy 19 --q-loaded 4.5 --c1-ratio 4
 
 # Crossing corners, outside CI: each block's shortest bench at the corners of
 # benches/crossings/dasl_crossings.toml, then one table of their figures. A
@@ -133,8 +129,54 @@ noise-record: netlists layout
 	python3 tools/noise_breakdown.py --netlist $(NOISE_RUN)/cells.spice \
 	  77GHz=$(NOISE_RUN)/breakdown_77g.txt 81GHz=$(NOISE_RUN)/breakdown_81g.txt | tee build/records/noise_breakdown.md
 
+# Datasheet plots: S-parameters and noise figure of a signoff run folder
+# (or several, each holding spec/BENCH/CORNER), compression from the last
+# p1db-sweep
+SIGNOFF_RUN ?= build/signoff/dasl
+P1DB_SWEEP_TABLE ?= build/p1db_sweep/table.csv
+
 datasheet-plots:
-	python3 tools/plot_datasheet.py build/signoff/dasl --out doc/img $(LOAD_ARGS)
+	python3 tools/plot_datasheet.py $(SIGNOFF_RUN) --sweep $(P1DB_SWEEP_TABLE) --out doc/img
 
 clean:
 	rm -rf build
+
+# Compression sweep at 79 GHz in 1 dB steps at every corner, outside CI
+# (benches/p1db_sweep.sp shares its body with the p1db bench). The table
+# marks a corner without an input P1dB and exits with 1.
+P1DB_CONFIG := benches/p1db_sweep.toml
+P1DB_CORNERS := tt ss_cold ss_hot ff_hot
+P1DB_LEVELS := -40,-30:-10
+P1DB_JOBS ?= 2
+
+.PHONY: p1db-sweep touchstone
+
+p1db-sweep: netlists layout
+	@rm -rf build/p1db_sweep
+	@mkdir -p build/p1db_sweep
+	@for corner in $(P1DB_CORNERS); do echo $$corner; done | \
+	  xargs -P $(P1DB_JOBS) -n 1 sh -c 'echo "p1db-sweep: $$0"; \
+	    signoff sim $(P1DB_CONFIG) p1db_sweep --corner $$0 --out build/p1db_sweep/$$0 > build/p1db_sweep/$$0.log 2>&1 || true'
+	python3 tools/p1db_table.py build/p1db_sweep --corners $(subst $(space),$(comma),$(P1DB_CORNERS)) \
+	  --levels=$(P1DB_LEVELS)
+
+# Touchstone files of both modes at every corner, from sp24 and sp77
+TOUCHSTONE_CORNERS := tt ss_cold ss_hot ff_hot
+TOUCHSTONE_JOBS ?= 4
+
+touchstone: netlists layout
+	@rm -rf build/touchstone
+	@mkdir -p build/touchstone
+	@for mode in 24 77; do for corner in $(TOUCHSTONE_CORNERS); do echo "$$mode $$corner"; done; done | \
+	  xargs -P $(TOUCHSTONE_JOBS) -n 2 sh -c 'echo "touchstone: sp$$0 at $$1"; \
+	    signoff sim signoff/dasl.toml sp$$0 --corner $$1 --out build/touchstone/sp$$0.$$1 > build/touchstone/sp$$0.$$1.log 2>&1; \
+	    python3 tools/touchstone.py build/touchstone/sp$$0.$$1/spec/sp$$0/$$1 build/touchstone/dasl_$${0}mode_$$1.s3p \
+	      --mode $$0 --corner $$1'
+
+# Self-checking testbench of the SystemVerilog model, in Icarus
+.PHONY: model-test
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/dasl_tb.vvp model/dasl.sv model/dasl_tb.sv
+	vvp -n build/model/dasl_tb.vvp | tee build/model/dasl_tb.log

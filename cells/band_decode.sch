@@ -14,43 +14,104 @@ C {iopin.sym} -300 -360 0 0 {name=p7 lab=run}
 C {iopin.sym} -300 -320 0 0 {name=p8 lab=run_b}
 C {iopin.sym} -300 -280 0 0 {name=p9 lab=vcc}
 C {iopin.sym} -300 -240 0 0 {name=p10 lab=gnd}
-T {input inverters} 0 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=Xinvbandn model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 130 0 1 {name=l11 lab=band_b}
-C {lab_pin.sym} -20 160 0 0 {name=l12 lab=band_sel}
-C {lab_pin.sym} 20 190 0 1 {name=l13 lab=gnd}
-C {lab_pin.sym} 20 160 0 1 {name=l14 lab=gnd}
-T {small input inverter, light load on the 1 kohm input} 60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=Xinvbandp model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1 m=1}
-C {lab_pin.sym} 440 130 0 1 {name=l15 lab=vcc}
-C {lab_pin.sym} 400 160 0 0 {name=l16 lab=band_sel}
-C {lab_pin.sym} 440 190 0 1 {name=l17 lab=band_b}
-C {lab_pin.sym} 440 160 0 1 {name=l18 lab=vcc}
+T {input stages} 0 80 0 0 0.3 0.3 {}
+T {Only band_t and band_b, pd_buf and pd_b reach the gates, so that a mid-rail pin still gives one mode.} 0 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=Xschbandn1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 20 130 0 1 {name=l201 lab=band_x_n}
+C {lab_pin.sym} -20 160 0 0 {name=l202 lab=band_sel}
+C {lab_pin.sym} 20 190 0 1 {name=l203 lab=gnd}
+C {lab_pin.sym} 20 160 0 1 {name=l204 lab=gnd}
+T {Schmitt trigger, stack 2.9 times the feedback device: rises at 0.59 to 0.67 vcc} 60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 160 0 0 {name=Xschbandn2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 440 130 0 1 {name=l205 lab=band_b}
+C {lab_pin.sym} 400 160 0 0 {name=l206 lab=band_sel}
+C {lab_pin.sym} 440 190 0 1 {name=l207 lab=band_x_n}
+C {lab_pin.sym} 440 160 0 1 {name=l208 lab=gnd}
 T {} 480 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 160 0 0 {name=Xinvpdn model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 860 130 0 1 {name=l19 lab=pd_b}
-C {lab_pin.sym} 820 160 0 0 {name=l20 lab=pd}
-C {lab_pin.sym} 860 190 0 1 {name=l21 lab=gnd}
-C {lab_pin.sym} 860 160 0 1 {name=l22 lab=gnd}
-T {small input inverter} 900 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 160 0 0 {name=Xinvpdp model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1 m=1}
-C {lab_pin.sym} 1280 130 0 1 {name=l23 lab=vcc}
-C {lab_pin.sym} 1240 160 0 0 {name=l24 lab=pd}
-C {lab_pin.sym} 1280 190 0 1 {name=l25 lab=pd_b}
-C {lab_pin.sym} 1280 160 0 1 {name=l26 lab=vcc}
-T {} 1320 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=Xinvpdbufn model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 290 0 1 {name=l27 lab=pd_buf}
-C {lab_pin.sym} -20 320 0 0 {name=l28 lab=pd_b}
-C {lab_pin.sym} 20 350 0 1 {name=l29 lab=gnd}
-C {lab_pin.sym} 20 320 0 1 {name=l30 lab=gnd}
-T {restores pd for the run output} 60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 320 0 0 {name=Xinvpdbufp model=sg13_hv_pmos spiceprefix=X w=4u l=0.4u ng=1 m=1}
-C {lab_pin.sym} 440 290 0 1 {name=l31 lab=vcc}
-C {lab_pin.sym} 400 320 0 0 {name=l32 lab=pd_b}
-C {lab_pin.sym} 440 350 0 1 {name=l33 lab=pd_buf}
-C {lab_pin.sym} 440 320 0 1 {name=l34 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 160 0 0 {name=Xschbandnf model=sg13_hv_nmos spiceprefix=X w=0.7u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 860 130 0 1 {name=l209 lab=vcc}
+C {lab_pin.sym} 820 160 0 0 {name=l210 lab=band_b}
+C {lab_pin.sym} 860 190 0 1 {name=l211 lab=band_x_n}
+C {lab_pin.sym} 860 160 0 1 {name=l212 lab=gnd}
+T {feedback, hysteresis 0.25 to 0.47 V over the corners} 900 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 160 0 0 {name=Xschbandp1 model=sg13_hv_pmos spiceprefix=X w=6u l=0.4u ng=1 m=1}
+C {lab_pin.sym} 1280 130 0 1 {name=l213 lab=vcc}
+C {lab_pin.sym} 1240 160 0 0 {name=l214 lab=band_sel}
+C {lab_pin.sym} 1280 190 0 1 {name=l215 lab=band_x_p}
+C {lab_pin.sym} 1280 160 0 1 {name=l216 lab=vcc}
+T {three times the nmos for the weaker pmos: falls at 0.32 to 0.44 vcc} 1320 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 160 0 0 {name=Xschbandp2 model=sg13_hv_pmos spiceprefix=X w=6u l=0.4u ng=1 m=1}
+C {lab_pin.sym} 1700 130 0 1 {name=l217 lab=band_x_p}
+C {lab_pin.sym} 1660 160 0 0 {name=l218 lab=band_sel}
+C {lab_pin.sym} 1700 190 0 1 {name=l219 lab=band_b}
+C {lab_pin.sym} 1700 160 0 1 {name=l220 lab=vcc}
+T {} 1740 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 160 0 0 {name=Xschbandpf model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1 m=1}
+C {lab_pin.sym} 2120 130 0 1 {name=l221 lab=band_x_p}
+C {lab_pin.sym} 2080 160 0 0 {name=l222 lab=band_b}
+C {lab_pin.sym} 2120 190 0 1 {name=l223 lab=gnd}
+C {lab_pin.sym} 2120 160 0 1 {name=l224 lab=vcc}
+T {feedback} 2160 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 160 0 0 {name=Xbandtn model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 2540 130 0 1 {name=l225 lab=band_t}
+C {lab_pin.sym} 2500 160 0 0 {name=l226 lab=band_b}
+C {lab_pin.sym} 2540 190 0 1 {name=l227 lab=gnd}
+C {lab_pin.sym} 2540 160 0 1 {name=l228 lab=gnd}
+T {true band_sel for the NOR24 and NAND77 gates} 2580 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 160 0 0 {name=Xbandtp model=sg13_hv_pmos spiceprefix=X w=4u l=0.4u ng=1 m=1}
+C {lab_pin.sym} 2960 130 0 1 {name=l229 lab=vcc}
+C {lab_pin.sym} 2920 160 0 0 {name=l230 lab=band_b}
+C {lab_pin.sym} 2960 190 0 1 {name=l231 lab=band_t}
+C {lab_pin.sym} 2960 160 0 1 {name=l232 lab=vcc}
+T {} 3000 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=Xschpdn1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 20 290 0 1 {name=l233 lab=pd_x_n}
+C {lab_pin.sym} -20 320 0 0 {name=l234 lab=pd}
+C {lab_pin.sym} 20 350 0 1 {name=l235 lab=gnd}
+C {lab_pin.sym} 20 320 0 1 {name=l236 lab=gnd}
+T {same Schmitt trigger as band_sel} 60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 320 0 0 {name=Xschpdn2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 440 290 0 1 {name=l237 lab=pd_b}
+C {lab_pin.sym} 400 320 0 0 {name=l238 lab=pd}
+C {lab_pin.sym} 440 350 0 1 {name=l239 lab=pd_x_n}
+C {lab_pin.sym} 440 320 0 1 {name=l240 lab=gnd}
 T {} 480 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 320 0 0 {name=Xschpdnf model=sg13_hv_nmos spiceprefix=X w=0.7u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 860 290 0 1 {name=l241 lab=vcc}
+C {lab_pin.sym} 820 320 0 0 {name=l242 lab=pd_b}
+C {lab_pin.sym} 860 350 0 1 {name=l243 lab=pd_x_n}
+C {lab_pin.sym} 860 320 0 1 {name=l244 lab=gnd}
+T {} 900 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 320 0 0 {name=Xschpdp1 model=sg13_hv_pmos spiceprefix=X w=6u l=0.4u ng=1 m=1}
+C {lab_pin.sym} 1280 290 0 1 {name=l245 lab=vcc}
+C {lab_pin.sym} 1240 320 0 0 {name=l246 lab=pd}
+C {lab_pin.sym} 1280 350 0 1 {name=l247 lab=pd_x_p}
+C {lab_pin.sym} 1280 320 0 1 {name=l248 lab=vcc}
+T {} 1320 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 320 0 0 {name=Xschpdp2 model=sg13_hv_pmos spiceprefix=X w=6u l=0.4u ng=1 m=1}
+C {lab_pin.sym} 1700 290 0 1 {name=l249 lab=pd_x_p}
+C {lab_pin.sym} 1660 320 0 0 {name=l250 lab=pd}
+C {lab_pin.sym} 1700 350 0 1 {name=l251 lab=pd_b}
+C {lab_pin.sym} 1700 320 0 1 {name=l252 lab=vcc}
+T {} 1740 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 320 0 0 {name=Xschpdpf model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1 m=1}
+C {lab_pin.sym} 2120 290 0 1 {name=l253 lab=pd_x_p}
+C {lab_pin.sym} 2080 320 0 0 {name=l254 lab=pd_b}
+C {lab_pin.sym} 2120 350 0 1 {name=l255 lab=gnd}
+C {lab_pin.sym} 2120 320 0 1 {name=l256 lab=vcc}
+T {} 2160 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 320 0 0 {name=Xinvpdbufn model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 2540 290 0 1 {name=l257 lab=pd_buf}
+C {lab_pin.sym} 2500 320 0 0 {name=l258 lab=pd_b}
+C {lab_pin.sym} 2540 350 0 1 {name=l259 lab=gnd}
+C {lab_pin.sym} 2540 320 0 1 {name=l260 lab=gnd}
+T {true pd for the NOR gates and the run output} 2580 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 320 0 0 {name=Xinvpdbufp model=sg13_hv_pmos spiceprefix=X w=4u l=0.4u ng=1 m=1}
+C {lab_pin.sym} 2960 290 0 1 {name=l261 lab=vcc}
+C {lab_pin.sym} 2920 320 0 0 {name=l262 lab=pd_b}
+C {lab_pin.sym} 2960 350 0 1 {name=l263 lab=pd_buf}
+C {lab_pin.sym} 2960 320 0 1 {name=l264 lab=vcc}
+T {} 3000 310 0 0 0.2 0.2 {}
 T {decode gates} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=Xnand24na model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 20 450 0 1 {name=l35 lab=n24}
@@ -78,31 +139,31 @@ C {lab_pin.sym} 1280 480 0 1 {name=l50 lab=vcc}
 T {} 1320 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=Xnor24na model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 20 610 0 1 {name=l51 lab=o24}
-C {lab_pin.sym} -20 640 0 0 {name=l52 lab=band_sel}
+C {lab_pin.sym} -20 640 0 0 {name=l52 lab=band_t}
 C {lab_pin.sym} 20 670 0 1 {name=l53 lab=gnd}
 C {lab_pin.sym} 20 640 0 1 {name=l54 lab=gnd}
 T {series pmos twice as wide} 60 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 640 0 0 {name=Xnor24nb model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 440 610 0 1 {name=l55 lab=o24}
-C {lab_pin.sym} 400 640 0 0 {name=l56 lab=pd}
+C {lab_pin.sym} 400 640 0 0 {name=l56 lab=pd_buf}
 C {lab_pin.sym} 440 670 0 1 {name=l57 lab=gnd}
 C {lab_pin.sym} 440 640 0 1 {name=l58 lab=gnd}
 T {} 480 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 640 0 0 {name=Xnor24pa model=sg13_hv_pmos spiceprefix=X w=8u l=0.4u ng=1 m=1}
 C {lab_pin.sym} 860 610 0 1 {name=l59 lab=vcc}
-C {lab_pin.sym} 820 640 0 0 {name=l60 lab=band_sel}
+C {lab_pin.sym} 820 640 0 0 {name=l60 lab=band_t}
 C {lab_pin.sym} 860 670 0 1 {name=l61 lab=Xnor24_x}
 C {lab_pin.sym} 860 640 0 1 {name=l62 lab=vcc}
 T {} 900 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 640 0 0 {name=Xnor24pb model=sg13_hv_pmos spiceprefix=X w=8u l=0.4u ng=1 m=1}
 C {lab_pin.sym} 1280 610 0 1 {name=l63 lab=Xnor24_x}
-C {lab_pin.sym} 1240 640 0 0 {name=l64 lab=pd}
+C {lab_pin.sym} 1240 640 0 0 {name=l64 lab=pd_buf}
 C {lab_pin.sym} 1280 670 0 1 {name=l65 lab=o24}
 C {lab_pin.sym} 1280 640 0 1 {name=l66 lab=vcc}
 T {} 1320 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=Xnand77na model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 20 770 0 1 {name=l67 lab=n77}
-C {lab_pin.sym} -20 800 0 0 {name=l68 lab=band_sel}
+C {lab_pin.sym} -20 800 0 0 {name=l68 lab=band_t}
 C {lab_pin.sym} 20 830 0 1 {name=l69 lab=Xnand77_x}
 C {lab_pin.sym} 20 800 0 1 {name=l70 lab=gnd}
 T {drives one output inverter} 60 790 0 0 0.2 0.2 {}
@@ -114,7 +175,7 @@ C {lab_pin.sym} 440 800 0 1 {name=l74 lab=gnd}
 T {} 480 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=Xnand77pa model=sg13_hv_pmos spiceprefix=X w=4u l=0.4u ng=1 m=1}
 C {lab_pin.sym} 860 770 0 1 {name=l75 lab=vcc}
-C {lab_pin.sym} 820 800 0 0 {name=l76 lab=band_sel}
+C {lab_pin.sym} 820 800 0 0 {name=l76 lab=band_t}
 C {lab_pin.sym} 860 830 0 1 {name=l77 lab=n77}
 C {lab_pin.sym} 860 800 0 1 {name=l78 lab=vcc}
 T {} 900 790 0 0 0.2 0.2 {}
@@ -132,7 +193,7 @@ C {lab_pin.sym} 20 960 0 1 {name=l86 lab=gnd}
 T {series pmos twice as wide} 60 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 960 0 0 {name=Xnor77nb model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 440 930 0 1 {name=l87 lab=o77}
-C {lab_pin.sym} 400 960 0 0 {name=l88 lab=pd}
+C {lab_pin.sym} 400 960 0 0 {name=l88 lab=pd_buf}
 C {lab_pin.sym} 440 990 0 1 {name=l89 lab=gnd}
 C {lab_pin.sym} 440 960 0 1 {name=l90 lab=gnd}
 T {} 480 950 0 0 0.2 0.2 {}
@@ -144,7 +205,7 @@ C {lab_pin.sym} 860 960 0 1 {name=l94 lab=vcc}
 T {} 900 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 960 0 0 {name=Xnor77pb model=sg13_hv_pmos spiceprefix=X w=8u l=0.4u ng=1 m=1}
 C {lab_pin.sym} 1280 930 0 1 {name=l95 lab=Xnor77_x}
-C {lab_pin.sym} 1240 960 0 0 {name=l96 lab=pd}
+C {lab_pin.sym} 1240 960 0 0 {name=l96 lab=pd_buf}
 C {lab_pin.sym} 1280 990 0 1 {name=l97 lab=o77}
 C {lab_pin.sym} 1280 960 0 1 {name=l98 lab=vcc}
 T {} 1320 950 0 0 0.2 0.2 {}

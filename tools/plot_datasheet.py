@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots of DASL from signoff run folders.
-
-Writes doc/img/gain.png (S21 of both modes), doc/img/noise.png (noise figure
-of both bands) and doc/img/load.png (|Z| of the shared load from
-tools/load_design.py at 0.9, 1.0 and 1.1 times nominal capacitance).
-"""
+"""Datasheet plots of DASL from signoff run folders and the compression sweep."""
 
 import argparse
+import csv
 import math
 import pathlib
 import sys
@@ -15,110 +11,243 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import load_design  # noqa: E402
-from twoport import DataError, read_wrdata  # noqa: E402
+from touchstone import TouchstoneError, read_sweeps  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 STYLE = {"tt": "-", "ss_cold": "--", "ss_hot": ":", "ff_hot": "-."}
+CORNER_COLOR = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:green"}
+BANDS = {"24": (24.00, 24.25), "77": (77.0, 81.0)}
+# Index of S_i_j in the row-major matrix of touchstone.NAMES
+ACTIVE = {"24": 1, "77": 2}
+OUTPUT = 3
+SIZE = (7.5, 4.5)
+DPI = 100
 
 
-def find(root, bench, corner, name):
-    hits = sorted(pathlib.Path(root).glob(f"**/spec/{bench}/{corner}/{name}"))
+class PlotError(Exception):
+    pass
+
+
+def find(roots, bench, corner, name):
+    """The one file NAME of BENCH at CORNER under the run folders ROOTS."""
+    hits = []
+    for root in roots:
+        if not pathlib.Path(root).is_dir():
+            raise PlotError(f"no run folder {root}")
+        hits += sorted(pathlib.Path(root).glob(f"**/spec/{bench}/{corner}/{name}"))
     if not hits:
-        raise DataError(f"no {name} of {bench} at {corner} under {root}")
+        raise PlotError(f"no {name} of {bench} at {corner} under {', '.join(map(str, roots))}")
+    if len(hits) > 1:
+        raise PlotError(f"{len(hits)} files {name} of {bench} at {corner}: {', '.join(map(str, hits))}")
     return hits[0]
 
 
 def read_nf(path):
+    """Frequency and noise figure columns of the nf.dat that noise24 and noise77 write."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}")
     rows = []
-    for line in pathlib.Path(path).read_text().splitlines():
+    header = False
+    for number, line in enumerate(lines, 1):
         words = line.split()
-        if not words or words[0] == "frequency":
+        if not words:
             continue
-        rows.append((float(words[0]), float(words[1])))
+        if words == ["frequency", "nf"]:
+            header = True
+            continue
+        if not header:
+            raise PlotError(f"{path}:{number}: data before the header 'frequency nf'")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in '{line.strip()}'")
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise PlotError(f"{path}:{number}: not a frequency and a finite noise figure")
+        if rows and values[0] <= rows[-1][0]:
+            raise PlotError(f"{path}:{number}: frequency does not rise")
+        rows.append(values)
     if not rows:
-        raise DataError(f"{path}: no data rows")
+        raise PlotError(f"{path}: no data rows")
     return np.array(rows)
 
 
-def gain_plot(root, out):
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for bench, port, color, label in (("sp24", 1, "tab:blue", "24 GHz mode"), ("sp77", 2, "tab:red", "77 GHz mode")):
-        for corner in CORNERS:
-            rows = read_wrdata(find(root, bench, corner, "sp.dat"))
-            freqs = np.array(sorted(rows))
-            gain = [20 * math.log10(abs(rows[f][f"S_3_{port}"])) for f in freqs]
-            ax.plot(freqs / 1e9, gain, STYLE[corner], color=color, lw=1.2,
-                    label=f"{label}, {corner}")
-    ax.axhline(12, color="tab:blue", lw=0.6)
-    ax.axhline(8, color="tab:red", lw=0.6)
-    ax.set_xlim(1, 110)
-    ax.set_ylim(-30, 30)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("S21 (dB)")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
-    fig.savefig(out)
+def read_sweep(path):
+    """Rows of the compression sweep table: corner, input, output and gain, and each corner's P1dB."""
+    try:
+        with open(path, newline="") as handle:
+            table = list(csv.DictReader(handle))
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}")
+    columns = {"corner", "pin_dbm", "pout_dbm", "gain_db", "ip1db_dbm"}
+    if not table or not columns <= set(table[0]):
+        raise PlotError(f"{path}: not a table with columns {', '.join(sorted(columns))}")
+    curves = {}
+    for number, row in enumerate(table, 2):
+        corner = row["corner"]
+        if corner not in CORNERS:
+            raise PlotError(f"{path}:{number}: unknown corner '{corner}'")
+        curve = curves.setdefault(corner, {"points": [], "ip1db": None})
+        if row["pin_dbm"] == "":
+            # a corner without figures
+            continue
+        try:
+            point = [float(row[name]) for name in ("pin_dbm", "pout_dbm", "gain_db")]
+            ip1db = float(row["ip1db_dbm"]) if row["ip1db_dbm"] != "" else None
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in {dict(row)}")
+        if not all(math.isfinite(value) for value in point):
+            raise PlotError(f"{path}:{number}: value is not finite")
+        curve["points"].append(point)
+        curve["ip1db"] = ip1db
+    for corner, curve in curves.items():
+        pins = [point[0] for point in curve["points"]]
+        if pins != sorted(set(pins)):
+            raise PlotError(f"{path}: input levels of {corner} do not rise")
+    if not any(curve["points"] for curve in curves.values()):
+        raise PlotError(f"{path}: no corner has figures")
+    return curves
 
 
-def noise_plot(root, out):
-    fig, axes = plt.subplots(1, 2, figsize=(6, 3), dpi=100, sharey=True)
-    for ax, bench, limit in ((axes[0], "noise24", 4.5), (axes[1], "noise77", 7.0)):
+def save(fig, out):
+    """A small PNG: the figure reduced to a palette of 64 colours."""
+    fig.canvas.draw()
+    image = Image.frombuffer("RGBA", fig.canvas.get_width_height(), fig.canvas.buffer_rgba()).convert("RGB")
+    image.quantize(colors=64).save(out, optimize=True)
+    plt.close(fig)
+
+
+def caption(fig, sources):
+    fig.text(0.01, 0.01, f"generated by tools/plot_datasheet.py from {sources}", fontsize=6, color="0.35")
+
+
+def db(values):
+    return 20 * np.log10(np.maximum(np.abs(values), 1e-15))
+
+
+def sparameter_plot(roots, mode, out):
+    active = ACTIVE[mode]
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, gridspec_kw={"width_ratios": [3, 2]})
+    wide, band = axes
+    sources = []
+    for corner in CORNERS:
+        path = find(roots, f"sp{mode}", corner, "sp.dat")
+        sources.append(path.parent)
+        rows = read_sweeps(path)
+        freqs = np.array([frequency for frequency, _ in rows]) / 1e9
+        matrix = np.array([entries for _, entries in rows])
+        curves = {
+            "S21": matrix[:, (OUTPUT - 1) * 3 + active - 1],
+            "S11": matrix[:, (active - 1) * 3 + active - 1],
+            "S22": matrix[:, (OUTPUT - 1) * 3 + OUTPUT - 1],
+        }
+        for name, color in (("S21", "tab:blue"), ("S11", "tab:orange"), ("S22", "tab:purple")):
+            label = f"{name}, {corner}" if corner == "tt" else None
+            wide.plot(freqs, db(curves[name]), STYLE[corner], color=color, lw=1.0, label=label)
+        low, high = BANDS[mode]
+        margin = max(1.0, (high - low))
+        near = (freqs >= low - margin) & (freqs <= high + margin)
+        for name, color in (("S21", "tab:blue"), ("S11", "tab:orange"), ("S22", "tab:purple")):
+            band.plot(freqs[near], db(curves[name][near]), STYLE[corner], color=color, lw=1.0, marker=".", ms=2,
+                      label=corner if name == "S21" else None)
+    low, high = BANDS[mode]
+    for ax in axes:
+        ax.axvspan(low, high, color="0.85")
+        ax.set_xlabel("frequency (GHz)")
+        ax.grid(alpha=0.3)
+    wide.set_xlim(1, 110)
+    wide.set_ylim(-40, 30)
+    wide.set_ylabel("dB")
+    wide.set_title(f"{mode} GHz mode, 1 to 110 GHz", fontsize=9)
+    band.set_ylim(-25, 25)
+    band.set_title(f"near the {mode} GHz band", fontsize=9)
+    wide.legend(fontsize=7, loc="lower left")
+    handles = [plt.Line2D([], [], color="k", ls=STYLE[corner], lw=1.0) for corner in CORNERS]
+    band.legend(handles, CORNERS, fontsize=7, loc="lower right")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    caption(fig, common_folder(sources))
+    save(fig, out)
+
+
+def noise_plot(roots, out):
+    fig, axes = plt.subplots(1, 2, figsize=(SIZE[0], 3.6), dpi=DPI, sharey=True)
+    sources = []
+    for ax, bench, mode in ((axes[0], "noise24", "24"), (axes[1], "noise77", "77")):
         for corner in CORNERS:
-            data = read_nf(find(root, bench, corner, "nf.dat"))
-            ax.plot(data[:, 0] / 1e9, data[:, 1], STYLE[corner], color="k", lw=1.2, label=corner)
-        ax.axhline(limit, color="tab:red", lw=0.6)
+            path = find(roots, bench, corner, "nf.dat")
+            sources.append(path.parent)
+            data = read_nf(path)
+            ax.plot(data[:, 0] / 1e9, data[:, 1], STYLE[corner], color=CORNER_COLOR[corner], lw=1.2, label=corner)
+        ax.set_title(f"{mode} GHz mode", fontsize=9)
         ax.set_xlabel("frequency (GHz)")
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("noise figure (dB)")
     axes[1].legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(fig, common_folder(sources))
+    save(fig, out)
 
 
-def load_plot(args, out):
-    loss = {"g0": args.g_parasitic, "c_lossy": args.c_lossy, "r_lossy": args.r_lossy}
-    v = load_design.design(args.c_parasitic, args.c2_added, args.c1_ratio, 24.125e9, 79.5e9, 15.0,
-                           args.q_loaded, loss)
-    freqs = np.linspace(10e9, 110e9, 600)
-    fig, ax = plt.subplots(figsize=(6, 3), dpi=100)
-    for scale, style in ((0.9, "--"), (1.0, "-"), (1.1, ":")):
-        ax.plot(freqs / 1e9, [abs(load_design.impedance(v, f, scale)) for f in freqs], style,
-                color="k", lw=1.2, label=f"capacitance x {scale}")
-    for low, high in ((24.0, 24.25), (77.0, 81.0)):
-        ax.axvspan(low, high, color="tab:orange", alpha=0.2)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("|Z| of the load (ohm)")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out)
+def compression_plot(sweep, out):
+    curves = read_sweep(sweep)
+    fig, axes = plt.subplots(1, 2, figsize=(SIZE[0], 3.6), dpi=DPI, sharex=True)
+    power, gain = axes
+    for corner in CORNERS:
+        curve = curves.get(corner)
+        if not curve or not curve["points"]:
+            continue
+        points = np.array(curve["points"])
+        ip1db = curve["ip1db"]
+        label = f"{corner}, P1dB {ip1db:.1f} dBm" if ip1db is not None else f"{corner}, no P1dB"
+        power.plot(points[:, 0], points[:, 1], STYLE[corner], color=CORNER_COLOR[corner], lw=1.2, marker=".", ms=3,
+                   label=label)
+        gain.plot(points[:, 0], points[:, 2], STYLE[corner], color=CORNER_COLOR[corner], lw=1.2, marker=".", ms=3,
+                  label=label)
+        if ip1db is not None:
+            at = np.interp(ip1db, points[:, 0], points[:, 2])
+            gain.plot([ip1db], [at], "o", color=CORNER_COLOR[corner], ms=4)
+    power.set_ylabel("output power (dBm)")
+    gain.set_ylabel("gain (dB)")
+    for ax in axes:
+        ax.set_xlabel("available input power at 79 GHz (dBm)")
+        ax.grid(alpha=0.3)
+    gain.legend(fontsize=7)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(fig, sweep)
+    save(fig, out)
+
+
+def common_folder(paths):
+    """The shortest folder that holds every path, for the caption."""
+    parts = [pathlib.Path(path).parts for path in paths]
+    shared = []
+    for names in zip(*parts):
+        if len(set(names)) > 1:
+            break
+        shared.append(names[0])
+    return pathlib.Path(*shared) if shared else pathlib.Path(".")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("root", help="folder holding the signoff run folders")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", help="run folders holding spec/BENCH/CORNER of sp24, sp77, noise24 and noise77")
+    parser.add_argument("--sweep", required=True, help="table.csv of make p1db-sweep")
     parser.add_argument("--out", default="doc/img")
-    parser.add_argument("--c-parasitic", type=float, required=True)
-    parser.add_argument("--c2-added", type=float, required=True)
-    parser.add_argument("--g-parasitic", type=float, default=0.0)
-    parser.add_argument("--c-lossy", type=float, default=0.0)
-    parser.add_argument("--r-lossy", type=float, default=0.0)
-    parser.add_argument("--q-loaded", type=float, default=4.0)
-    parser.add_argument("--c1-ratio", type=float, default=3.0)
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        gain_plot(args.root, out / "gain.png")
-        noise_plot(args.root, out / "noise.png")
-        load_plot(args, out / "load.png")
-    except (DataError, load_design.DesignError) as error:
+        sparameter_plot(args.runs, "24", out / "sparams_24mode.png")
+        sparameter_plot(args.runs, "77", out / "sparams_77mode.png")
+        noise_plot(args.runs, out / "noise.png")
+        compression_plot(args.sweep, out / "compression.png")
+    except (PlotError, TouchstoneError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
-        return 2
+        return 1
     return 0
 
 

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Results table of the datasheet, as reStructuredText, from a signoff run.
+
+Each values.csv is given with the source of its figures, for example
+build/signoff/dasl/spec/values.csv="extracted core". Limits come from the
+configurations, status from the pending list.
+"""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+MODEL_SOURCE = "model against the extracted core"
+
+
+class TableError(Exception):
+    pass
+
+
+def read_rows(config, seen=None):
+    """{name: spec} of every [[spec]] in a configuration and its includes."""
+    seen = set() if seen is None else seen
+    path = Path(config)
+    if path in seen:
+        return {}
+    seen.add(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read {config}: {error}")
+    rows = {}
+    include = data.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        rows.update(read_rows(name, seen))
+    for spec in data.get("spec", []):
+        if "name" not in spec or ("min" not in spec and "max" not in spec):
+            raise TableError(f"{config}: a [[spec]] without name or limit")
+        rows[spec["name"]] = spec
+    return rows
+
+
+def read_values(path, source):
+    """[(row, where, value, unit, source)] of one values.csv."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise TableError(f"{path}: not a values.csv (columns {reader.fieldnames})")
+            records = []
+            for record in reader:
+                try:
+                    value = float(record["value"])
+                except ValueError:
+                    raise TableError(f"{path}: value '{record['value']}' of {record['row']} is not a number")
+                if not math.isfinite(value):
+                    raise TableError(f"{path}: value of {record['row']} is not finite")
+                records.append((record["row"], record["where"], value, record.get("unit", ""), source))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}")
+    if not records:
+        raise TableError(f"no figures in {path}")
+    return records
+
+
+def read_pending(path):
+    """Row names that stand on the pending list (NAME:spec:ROW keys)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}")
+    pending = set()
+    for line in lines:
+        words = line.split()
+        if words and not line.startswith("#") and words[0].count(":") == 2:
+            pending.add(words[0].split(":")[2])
+    return pending
+
+
+def corner_of(where):
+    """Corner name of a 'where' field, which may add conditions or samples."""
+    head = where.split(",")[0].split()[0] if where.strip() else ""
+    if head not in CORNERS:
+        raise TableError(f"unknown corner in '{where}'")
+    return head
+
+
+def margin(spec, value):
+    """Distance of a value inside its limits, negative where it misses."""
+    distances = []
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    return min(distances)
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec and "max" in spec and spec["min"] == spec["max"]:
+        return f"= {spec['min']:g}"
+    if "min" in spec:
+        parts.append(f"≥ {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"≤ {spec['max']:g}")
+    text = ", ".join(parts)
+    return text + " (stretch)" if spec.get("stretch") else text
+
+
+def build(rows, records, pending):
+    """Table lines, one per row that has figures, in the order of the configurations."""
+    figures = {}
+    for row, where, value, unit, source in records:
+        if row not in rows:
+            raise TableError(f"figure of row {row}, which no configuration holds")
+        source = MODEL_SOURCE if rows[row]["figure"].startswith("model.") else source
+        figures.setdefault(row, []).append((corner_of(where), where, value, unit, source))
+    table = []
+    for name, spec in rows.items():
+        if name not in figures:
+            continue
+        values = figures[name]
+        worst = min(values, key=lambda item: margin(spec, item[2]))
+        worst_margin = margin(spec, worst[2])
+        by_corner = {}
+        for corner, where, value, _, _ in values:
+            by_corner.setdefault(corner, []).append(value)
+        cells = []
+        for corner in CORNERS:
+            if corner not in by_corner:
+                cells.append("")
+            elif len(by_corner[corner]) == 1:
+                cells.append(f"{by_corner[corner][0]:.4g}")
+            else:
+                cells.append(f"{statistic(spec, by_corner[corner]):.4g} ({len(by_corner[corner])} values)")
+        if worst_margin >= 0:
+            status = "met"
+        elif spec.get("stretch"):
+            status = "missed, stretch"
+        elif name in pending:
+            status = "missed, pending"
+        else:
+            status = "missed"
+        table.append([name, limit_text(spec), *cells, worst[1], f"{worst_margin:.3g}",
+                      spec.get("unit", worst[3]), worst[4], status])
+    return table
+
+
+def statistic(spec, values):
+    """Worst of several values at one corner."""
+    return min(values, key=lambda value: margin(spec, value))
+
+
+def format_rst(table, run):
+    header = ["Row", "Limit", *CORNERS, "Worst at", "Margin", "Unit", "Source", "Status"]
+    lines = [f".. Generated by tools/datasheet_table.py from {run}; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    for record in [header, *table]:
+        lines.append(f"   * - {record[0]}")
+        lines.extend(f"     - {cell if cell else ' '}" for cell in record[1:])
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", nargs="+", help="values.csv=source")
+    parser.add_argument("--config", action="append", required=True, help="signoff configuration")
+    parser.add_argument("--pending", required=True, help="the pending list")
+    parser.add_argument("--run", required=True, help="name of the run, for the header")
+    args = parser.parse_args(argv)
+    try:
+        rows = {}
+        for config in args.config:
+            rows.update(read_rows(config))
+        records = []
+        for item in args.values:
+            path, separator, source = item.partition("=")
+            if not separator or not source:
+                raise TableError(f"'{item}' has no source (values.csv=source)")
+            records.extend(read_values(path, source))
+        print(format_rst(build(rows, records, read_pending(args.pending)), args.run), end="")
+    except TableError as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
