@@ -13,7 +13,7 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 BENCHES := sp24 sp77 noise24 noise77 idle large yield function startup p1db
 
-.PHONY: all netlists test pytest signoff results datasheet-plots clean layout layout-png crossings noise-record load-design
+.PHONY: all netlists test pytest signoff results datasheet-plots datasheet-tables clean layout layout-png crossings noise-record load-design
 
 all: netlists
 
@@ -137,6 +137,21 @@ P1DB_SWEEP_TABLE ?= build/p1db_sweep/table.csv
 
 datasheet-plots:
 	python3 tools/plot_datasheet.py $(SIGNOFF_RUN) --sweep $(P1DB_SWEEP_TABLE) --out doc/img
+
+# The datasheet's tables of figures and model parameters from the last
+# signoff run of both configurations; RUN_NAME names that run in their header
+SIGNOFF_ROOT ?= build/signoff
+RUN_NAME ?= the last signoff run in $(SIGNOFF_ROOT)
+
+datasheet-tables:
+	python3 tools/datasheet_table.py \
+	  '$(SIGNOFF_ROOT)/dasl/spec/values.csv=extracted core, other cells schematic' \
+	  '$(SIGNOFF_ROOT)/dasl_core/spec/values.csv=extracted layout of the core alone' \
+	  --config signoff/dasl.toml --config signoff/dasl_core.toml --pending signoff/pending \
+	  --run '$(RUN_NAME)' > build/datasheet_results.rst
+	python3 tools/datasheet_table.py --model $(SIGNOFF_ROOT)/dasl --run '$(RUN_NAME)' > build/datasheet_model.rst
+	mv build/datasheet_results.rst doc/datasheet_results.rst
+	mv build/datasheet_model.rst doc/datasheet_model.rst
 
 clean:
 	rm -rf build

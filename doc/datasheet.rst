@@ -1,52 +1,48 @@
 DASL datasheet
 ==============
 
-This page still gives the first cut's schematic figures. Those of the
-drawn core from its extracted layout, with the re-centred load and the
-matched output, are in the results table of the README and in
-``doc/runs.rst``.
-
 DASL is a dual-band low-noise amplifier for the receive path of an
 automotive FMCW radar on IHP SG13G2. It amplifies 24.00 to 24.25 GHz from
 ``rfin24`` or 77 to 81 GHz from ``rfin77`` into one 50 ohm mixer port, and
 ``band_sel`` chooses the band. It runs from 1.35 to 1.65 V over -40 to
 125 C and needs 10 uA of bias current at ``ibias``. Nothing is trimmed.
 
-Every figure on this page comes from the schematic (leaf cells netlisted
-from xschem, estimated wire capacitance, lumped coils of Q 15), run by
-``signoff run signoff/dasl.toml`` at the four corners below. No layout has
-been drawn yet, so no figure is from an extracted layout, and the model is
-not built yet, so none is from the model.
+Every figure on this page comes from the ``bash .ci/run`` of 2026-12-23 03:40 to 04:15 UTC on a clean clone of commit "Model with its bench and testbench, decode input stages with the mid-rail row, compression bench at every corner, Touchstone and plot generators, two planted faults", with an empty HOME, unless it names another run. The drawn core (cascode24,
+cascode77 and bias_switch) is simulated there from its extracted layout,
+with capacitance only, and every other cell from its schematic (xschem
+netlists, estimated wire loads, lumped coils of Q 15). The table of results
+names the source of each figure. Model figures are those of the
+SystemVerilog model, fitted to the same transistors at each corner.
 
 How it works
 ------------
 
-Each band has its own cascode input stage: an npn13G2 input device with
-inductive emitter degeneration and a gate coil that match the port to
-50 ohm, under a cascode of twice its units whose base sits at vcc. Both
-cascodes drive one load node. The load is a fourth-order ladder (L2 from the
-load node to a middle node, L1 from there to vcc, C2 on the load node and
-C1 on the middle node), whose impedance peaks at 24.1 and 79.5 GHz. Its
-values come from ``tools/load_design.py``, which places the two poles with
-the measured capacitance and loss of the devices on the load node and sizes
-two rppd shunts so that the band edges fall by at most 1.5 dB when all
-capacitance moves by 10 percent.
+Each band has its own cascode input stage. An npn13G2 input device with
+emitter and base coils matches the port to 50 ohm, under a cascode of twice
+its units whose base sits at vcc. Both cascodes drive one load node. The
+load is a fourth-order ladder, L2 (32.2 pH) from the load node to a middle
+node, L1 (52.8 pH) from there to vcc, C1 (571 fF) on the middle node and a
+small C2 on the load node, with rppd shunts that set a loaded Q of about
+5.5. Its values come from ``tools/load_design.py``, which takes the load
+node's capacitance and loss from the extracted core at all four corners and
+centres each band for the best S21 at its edges at the worst corner.
 
-A band is selected by bias alone. ``band_decode`` turns ``band_sel`` and
-``pd`` into enables for two ``bias_switch`` cells. The active one mirrors
-about 1 mA from the PTAT cell into its path's two reference units, whose
-base voltage feeds the input base through 5 kohm. The idle one turns its
-mirror off at the gate and holds the idle input base at ground through an
-nmos. The idle cascode's middle node keeps a 0.5 uA sink from ``ibias``, so
-that the idle input device never sees the full supply.
+A band is selected by bias alone, and no switch sits in the RF path.
+``band_decode`` passes ``band_sel`` and ``pd`` through one CMOS Schmitt
+trigger each and turns their outputs into enables for two ``bias_switch``
+cells. The active one mirrors about 1 mA from the PTAT cell into its path's
+two reference units, whose base voltage feeds the input base through
+5 kohm. The idle one turns its mirror off at the gate and holds the idle
+input base at ground through an nmos. The idle cascode's middle node keeps
+a 0.5 uA sink from ``ibias``, so that the idle input device never sees the
+full supply.
 
-The output buffer is a cascoded common-emitter stage of five units, biased
-from the PTAT cell through two reference units, with a 30 ohm collector
-resistor in series with a 450 pH peaking coil and a 200 pH series coil into
-a 1 pF DC block. Its input takes the load node through 600 fF. The cascode
-keeps the buffer's Miller capacitance off the shared load, and its middle
-node has its own keep-alive sink, so that neither buffer device sees the
-full supply in power-down.
+The output buffer is a cascode of five common-emitter units under five
+common-base units, biased from the PTAT cell through two reference units.
+It takes the load node through 600 fF. Its collector load is 30 ohm in
+series with a 450 pH peaking coil. A 70 fF series capacitor with a 295 pH
+coil and a 2 kohm shunt behind 200 fF at the collector match the output to
+50 ohm while the collector keeps its high impedance.
 
 Pins
 ----
@@ -70,6 +66,39 @@ Pins
      - 0 selects 24 GHz, 1 selects 77 to 81 GHz (CMOS levels of vcc)
    * - pd
      - 1 powers down every branch except the keep-alive sinks
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - band_sel
+     - pd
+     - Mode
+     - Active branches
+   * - 0
+     - 0
+     - 24 GHz
+     - PTAT bias, cascode24, output buffer, keep-alive sinks
+   * - 1
+     - 0
+     - 77 GHz
+     - PTAT bias, cascode77, output buffer, keep-alive sinks
+   * - any
+     - 1
+     - power-down
+     - keep-alive sinks and their ibias mirror only
+
+A band change moves only bias nodes, so it settles with the base feed
+resistor and the bias decoupling. In the function bench the 77 GHz input
+base settles to within 2 percent 53.9 ns after band_sel rises at tt
+(73.3 ns at ss_cold, 50.2 ns at ss_hot, 40.0 ns at ff_hot). The time
+constants of the model below come from the input device's current, which
+follows the base with some delay (tau_band 12.7 to 21.4 ns, tau_pd 115 to
+203 ns over the corners). Both pins have about 0.3 V of
+hysteresis at tt, and a level held between the thresholds keeps the last
+mode (row decode_midrail).
 
 Corners
 -------
@@ -106,230 +135,124 @@ Corners
 Results
 -------
 
-All figures are from the schematic, from the ``signoff run
-signoff/dasl.toml`` of 2026-12-22 18:10 UTC. ``off_path_ic`` is taken at
-125 C with each corner's process and supply. The noise figure at 77 to
-81 GHz misses its limit at ss_hot, the model is not built yet, and the input
-P1dB transient stalls at tt and ff_hot in the saturated buffer cascode
-above -18 dBm, so that stretch row has figures at two corners only.
+Each row is held at every corner unless the specification names fewer.
+off_path_ic is taken at 125 C with each corner's process and supply, the
+power rows at tt, the yield at ss_cold over 40 fixed-seed mismatch samples
+and the breakdown rows at ff_hot. Margin is the distance from the worst
+figure to its limit, negative where the row is missed. Rows marked own are
+the project's own, in addition to the specification's.
+
+.. include:: datasheet_results.rst
+
+All rows are met except nf_77g, which misses 7 dB at ss_hot (9.41 dB) and
+at ff_hot (7.19 dB) and stays on the pending list with these figures. The
+whole amplifier's NFmin is within 0.1 dB of its noise figure at both
+corners, so no input match reaches 7 dB there, and the breakdown by device
+in ``doc/runs.rst`` puts most of the added noise in the input cascode and
+the buffer. The stretch row ip1db_79g misses -20 dBm at ff_hot
+(-22.63 dBm), where the gain is highest. The supply power at ff_hot, a
+corner at which the specification sets no power limit, is 21.2 mW in the
+24 GHz mode and 24.8 mW in the 77 GHz mode (idle bench), and 12.9 uA flow in
+power-down at tt. Of the 40 mismatch samples at ss_cold, the least S21 over
+77 to 81 GHz is 13.19 dB. The planted faults (a start-up leg that never
+releases, a reference unit's base strap left off in the layout, a NOR24
+gate taken from the band_sel pin, and C1 of the load drawn 9.45 um long
+instead of 19.45 um) each fail their row.
+
+Behavioural model
+-----------------
+
+``model/dasl.sv`` is a real-number SystemVerilog model of DASL for
+top-level simulations of the receiver. Each band is a second-order
+band-pass with its own centre frequency, peak gain and Q, and noise from
+the band's noise figure is added at its input. The sum of both paths
+passes through a Rapp curve (smoothness 2) at the output, set so that a
+79 GHz tone is 1 dB down at the input P1dB. A band change and a release
+from power-down or supply loss each move a first-order weight on each
+path, with the time constants tau_band and tau_pd. Power-down is
+immediate.
+
+The RF ports carry the port voltage with a 50 ohm source and load, so S21
+is rfout/rfin for matched ports, and an amplitude a is an available power
+of a²/100 W. The model runs on a fixed step of 0.25 ps (parameter step_fs).
+Each band-pass is the bilinear transform of G(w0/Q)s/(s² + (w0/Q)s + w0²),
+prewarped at f0. The added noise is Gaussian ($dist_normal with the
+parameter seed), of variance (F-1)kT0·50/(2·step), so the source's own
+noise is left to the driver.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - Unit
-     - Status
-   * - s21_24g
-     - ≥ 12
-     - 22.22
-     - 19.05
-     - 16.98
-     - 23.46
-     - dB
-     - met
-   * - s21_77g
-     - ≥ 8
-     - 19.88
-     - 15.68
-     - 10.44
-     - 21.83
-     - dB
-     - met
-   * - nf_77g
-     - ≤ 7
-     - 4.821
-     - 4.906
-     - 8.156
-     - 5.246
-     - dB
-     - missed at ss_hot, pending
-   * - nf_24g
-     - ≤ 4.5 (stretch)
-     - 2.867
-     - 2.73
-     - 4.279
-     - 3.216
-     - dB
-     - met
-   * - s11_24g
-     - ≤ -7
-     - -19.03
-     - -19.25
-     - -15.46
-     - -19.84
-     - dB
-     - met
-   * - s11_77g
-     - ≤ -7
-     - -21.67
-     - -18.82
-     - -16.36
-     - -22.94
-     - dB
-     - met
-   * - isolation_24port_at_24g
-     - ≤ -15
-     - -43.07
-     - -45.04
-     - -42.79
-     - -41.94
-     - dB
-     - met
-   * - isolation_24port_at_77g
-     - ≤ -15
-     - -46.05
-     - -47.45
-     - -47.72
-     - -45.01
-     - dB
-     - met
-   * - k_24mode
-     - ≥ 1
-     - 27.03
-     - 36
-     - 49.09
-     - 19.38
-     -  
-     - met
-   * - k_77mode
-     - ≥ 1
-     - 14.87
-     - 21.28
-     - 27.34
-     - 11.05
-     -  
-     - met
-   * - delta_24mode
-     - ≤ 1
-     - 0.8664
-     - 0.8569
-     - 0.8059
-     - 0.8739
-     -  
-     - met
-   * - delta_77mode
-     - ≤ 1
-     - 0.868
-     - 0.8586
-     - 0.8043
-     - 0.8759
-     -  
-     - met
-   * - off_path_ic
-     - ≤ 1
-     - 0.5473
-     - 0.5327
-     - 0.5327
-     - 0.5616
-     - uA
-     - met
-   * - power_24mode
-     - ≤ 18
-     - 12.46
-     -  
-     -  
-     -  
-     - mW
-     - met
-   * - power_77mode
-     - ≤ 18
-     - 14.6
-     -  
-     -  
-     -  
-     - mW
-     - met
-   * - gain_yield
-     - ≥ 0.95
-     -  
-     - 1 (40 samples)
-     -  
-     -  
-     -  
-     - met
-   * - vce_input_min
-     - ≥ 0.3
-     - 0.4907
-     - 0.3284
-     - 0.4641
-     - 0.6935
-     - V
-     - met
-   * - vce_peak
-     - ≤ 1.6
-     -  
-     -  
-     -  
-     - 1.445
-     - V
-     - met
-   * - function_typical
-     - ≥ 2
-     - 2
-     -  
-     -  
-     -  
-     -  
-     - met
-   * - function
-     - ≥ 2
-     - 2
-     - 2
-     - 2
-     - 2
-     -  
-     - met
-   * - startup
-     - ≤ 5
-     - 1.465
-     - 1.744
-     - 1.546
-     - 1.256
-     - us
-     - met
-   * - model_gain_77g
-     - ≤ 1
-     -  
-     -  
-     -  
-     -  
-     - dB
-     - not built, pending
-   * - ip1db_79g
-     - ≥ -20 (stretch)
-     -  
-     - -19.58
-     - -15.46
-     -  
-     - dBm
-     - no figure at tt and ff_hot (transient stalls), stretch
+   * - Port
+     - Type
+     - Description
+   * - rfin24, rfin77
+     - input real (V)
+     - port voltage of the RF inputs
+   * - rfout
+     - output real (V)
+     - voltage across the 50 ohm load
+   * - vcc, gnd
+     - input real (V)
+     - no output while vcc - gnd is below vcc_min (1.2 V)
+   * - ibias
+     - input real (A)
+     - no output while ibias is below ibias_min (5 uA)
+   * - band_sel
+     - input logic
+     - 0 selects 24 GHz, 1 selects 77 GHz, X or Z selects neither
+   * - pd
+     - input logic
+     - 1, X or Z powers down, and the output is exactly 0
 
-Other figures of the same run: supply current in power-down 12.6 uA at tt,
-band-change settling of the 77 GHz input base 48 ns at tt and 65 ns at
-ss_cold, start-up of the PTAT core 1.47 us at tt.
+The model bench (``tools/model_bench.py``) fits the parameters at each
+corner from the transistors. f0, gain and Q of the 77 GHz band are a
+minimax fit in dB to 9 points from 77 to 81 GHz and are checked against 41,
+and those of the 24 GHz band are fitted to 11 points from 23 to 25.5 GHz and
+checked over 24.00 to 24.25 GHz. The noise figure is the largest over each
+band, the input P1dB comes from the same compression deck as the p1db
+bench, and tau is the 2 percent settling time of the active input device's
+current divided by ln 50. The model's defaults are the tt column.
+
+.. include:: datasheet_model.rst
+
+The model does not cover the active port's gain outside its own band (for
+example about 20 dB from rfin77 at 24 GHz in the 77 GHz mode), the input
+and output match, reverse isolation, leakage from the idle port, or the
+decay of the gain after pd rises. It compresses at its output, so the
+24 GHz band compresses at the same output level as the 77 GHz band, which
+has not been compared with the transistors.
 
 Plots
 -----
 
-.. figure:: img/gain.png
+The plots are drawn by ``tools/plot_datasheet.py`` (``make
+datasheet-plots``) from the run folders of the same CI run and from the
+compression sweep recorded in ``doc/runs.rst``, and each names its source in its
+caption line.
 
-   S21 of both modes from 1 to 110 GHz at the four corners (schematic,
-   sp24 and sp77 benches of the run above). The horizontal lines are the
-   12 dB and 8 dB limits.
+.. figure:: img/sparams_24mode.png
+
+   S21, S11 and S22 of the 24 GHz mode from 1 to 110 GHz at the four
+   corners, with the band enlarged.
+
+.. figure:: img/sparams_77mode.png
+
+   S21, S11 and S22 of the 77 GHz mode from 1 to 110 GHz at the four
+   corners, with the band enlarged.
 
 .. figure:: img/noise.png
 
-   Noise figure over both bands at the four corners (schematic, noise24
-   and noise77 benches). The horizontal lines are the 4.5 dB stretch goal
-   and the 7 dB limit.
+   Noise figure over both bands at the four corners, from the benches
+   noise24 and noise77 (source at 290 K). The limit is 7 dB over 77 to
+   81 GHz, and the stretch goal 4.5 dB at 24 GHz.
 
-.. figure:: img/load.png
+.. figure:: img/compression.png
 
-   Impedance of the shared load from ``tools/load_design.py`` with all
-   capacitance at 0.9, 1.0 and 1.1 times nominal, with the parasitic of the
-   load node that was probed on the schematic.
+   Output power and gain against available input power at 79 GHz in the
+   77 GHz mode, from ``make p1db-sweep`` (1 dB steps).
+
+.. figure:: img/dasl_core_layout.png
+
+   The drawn core (cascode24, cascode77 and bias_switch), from the GDS of
+   ``make layout``, drawn by ``tools/render_layout.py``.

@@ -73,15 +73,23 @@ instead of 1/40 does, and the 24 GHz case now runs at that step.
 Input P1dB transient stalls in the buffer cascode
 -------------------------------------------------
 
-With the cascode buffer, the p1db bench stops with "timestep too small" in
-the buffer's common-base device at tt (at the -16 or -18 dBm level) and at
-ff_hot (-20 dBm), where the collector swing drives that device into
-saturation. Tighter breakpoints (1/28 to 1/64 period), method=trap, a
-looser reltol and more iterations did not help. The bench gives figures at
-ss_cold (-19.6 dBm) and ss_hot (-15.5 dBm). The row is a stretch row and
-stays a listed miss at tt and ff_hot. The bench measures compression
-against a -40 dBm reference window, so that a gain already compressed at
-the lowest swept level is not taken for the small-signal gain.
+With the cascode buffer, the p1db bench stopped with "timestep too small"
+in the buffer's common-base device at tt (22 ps into the -16 dBm level,
+after almost 7 minutes of CPU) and at ff_hot, where the collector swing
+drives that device into saturation. Tighter breakpoints (1/28 to 1/64
+period), method=trap, a looser reltol and more iterations did not help. The
+cause was the bench's time stepping and not the circuit. The tone ran
+inside the same transient as the 4 us of settling, whose maximum step of
+1 ns, with a pacing breakpoint every 1/32 period, let the step collapse to
+1e-21 s. The bench now works like the large bench. A 3 us settling run is
+written out as the nodeset of a copy of the deck, whose tone run solves its
+operating point from it and steps at most 1/32 period with no breakpoints.
+A run at tt from the same nodeset then completed with a shortest step of
+147 fs, and the bench gives a figure at every corner (-22.63 dBm at ff_hot,
+a miss of the stretch row, see ``doc/runs.rst``). The bench measures
+compression against a -40 dBm reference level, so that a gain already
+compressed at the lowest level (0.32 dB at -24 dBm at ss_cold) is not taken
+for the small-signal gain.
 
 Planted start-up fault reads as a broken bench
 ----------------------------------------------
@@ -131,7 +139,7 @@ both peaks about 57 ohm. The noise figure is 4.8 dB at tt, and S21 over 77
 to 81 GHz is 19.7 dB at tt and 10.3 dB at ss_hot.
 
 Noise figure at 77 to 81 GHz misses 7 dB at ss_hot
--------------------------------------------------
+--------------------------------------------------
 
 With the first cascode buffer the noise figure was 5.7 dB at tt and 8.5 dB
 at ss_hot, against 7 dB. A ``.noise`` breakdown at 79 GHz and tt put about 45 percent of the output
@@ -159,7 +167,7 @@ PTAT loop gain read from the transient operating point
 
 The first bias_loop bench ran its two AC runs straight after the transient
 operating point. It read the loop gain at tt as 13.2 dB with 93.7 degrees at
-7.7 MHz, and found no unity crossing at ss_cold (|T| of 0.59) or ss_hot
+7.7 MHz, and found no unity crossing at ss_cold (\|T\| of 0.59) or ss_hot
 (0.34), so it failed those corners for nothing. The small-signal state left
 by the transient is not that of the DC point. The loop is now measured in a
 second pass from the transient's nodeset, as the other AC benches are, which
@@ -315,3 +323,63 @@ schematic and are not repeated here. The breakdown at ss_hot in
 cascode, whose middle node carries 25.9 fF of extracted wiring, and 22 to
 31 percent in the buffer's units. The row stays pending with these
 figures.
+
+A mid-rail band_sel leaves the part dead
+----------------------------------------
+
+Each gate of the first decode thresholded band_sel and pd on its own, so
+with band_sel at vcc/2 the enables disagreed, and at ff, 125 C and 1.35 V
+neither path turned on. band_sel and pd now each pass one CMOS Schmitt
+trigger, and only its output and one inverter behind it feed the gates. Its
+hysteresis window contains vcc/2 at every corner (0.59 to 0.92 V at tt,
+0.72 to 0.97 V at ff_hot, from ``benches/blocks/decode_tb.sp``), so a
+mid-rail pin keeps the last mode. The own row decode_midrail holds exactly
+one enabled path at every corner.
+
+A mid-rail case entered from the 77 GHz mode catches no gate slip
+------------------------------------------------------------------
+
+The first mid-rail case of the idle bench came from the 77 GHz mode. There
+the gates' nmos outweighs a pmos that a mid-rail pin half turns on, so a
+gate that took band_sel instead of the Schmitt trigger's output, on NOR24
+or on NAND77, still left exactly one path at every corner. The case now
+comes from the 24 GHz mode, where the NOR24 slip gives no path at tt,
+ss_cold and ff_hot. The same slip on NAND77 is still not caught from that
+side, because the hold-down of the 77 GHz path wins.
+
+A larger C1 does not fail the 77 GHz row
+----------------------------------------
+
+The first choice of a planted load fault, C1 drawn 29.45 um long (864 fF
+instead of 571 fF), moved the ss_hot peak only from about 75.3 to 73.5 GHz
+and raised its gain, and S21 at 81 GHz stayed at 9.38 dB. A larger C1
+shields the upper resonance from R_mid and raises its Q. The planted fault
+takes the sensitive direction, C1 drawn 9.45 um long, which pulls the upper
+pole to about 90 GHz.
+
+Model bench: band-change time constant read as 509 ns
+-----------------------------------------------------
+
+The first settling search of the model bench also took in the samples after
+pd rose, so the 77 GHz input current seemed to settle only at power-down.
+The search now ends at the end of the final window of each step.
+
+Model testbench: 24 GHz gain 0.04 dB low
+----------------------------------------
+
+The model compresses at its output, at a level set from the 79 GHz input
+P1dB, and the 24 GHz band has about 5 dB more gain, so a -30 dBm tone at
+24 GHz was already slightly compressed. The testbench now drives -40 dBm,
+and the model bench sets its tones 20 dB below each band's output
+compression level.
+
+Model bench stops before its fit under the load fault
+-----------------------------------------------------
+
+With C1 of the load drawn too small, S21 at 79 GHz falls by about 8 dB and
+the amplifier does not compress by 1 dB within the levels of the
+compression deck, which end at -14 dBm. The first model bench fitted its
+parameters only after the compression run and so printed nothing. The
+small-signal parameters are now fitted and printed before the compression
+run, and the bench still exits with an error when that run gives no input
+P1dB.

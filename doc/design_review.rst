@@ -158,9 +158,10 @@ its revision of the plan was read again against the measured design.
      - band_sel at vcc/2: each gate of the decode thresholds band_sel on its
        own, so at ff, 125 C and 1.35 V neither path turns on (gain -29.7 dB).
      - serious
-     - One input stage each for band_sel and pd, whose true and complement
-       outputs alone feed the gates. Not built yet.
-     - own row on band_sel at vcc/2 (pending with the decode's input stage)
+     - One CMOS Schmitt trigger each for band_sel and pd, whose output and
+       one inverter behind it alone feed the gates.
+     - own row decode_midrail (idle bench) at every corner, and the planted
+       decode fault of a NOR24 gate taken from the band_sel pin
    * - 16
      - A single row of 16 cascode units puts 17 to 35 fF of wiring on the load
        node, three times C2.

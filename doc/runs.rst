@@ -5,7 +5,7 @@ These runs answer the findings of both design reviews. The second cut is
 simulated with the drawn core (cascode24, cascode77 and bias_switch) from
 its extracted layout, with capacitance only, and with every other block
 from its schematic (leaf cells netlisted from xschem, estimated wire loads,
-lumped coils). No figure here comes from the model, which is not built yet.
+lumped coils). Figures of the SystemVerilog model say so.
 
 Second cut: the extracted core
 ------------------------------
@@ -374,6 +374,190 @@ crossing (-7.22 dB) and against slow passives (-7.42 dB), and S22 of the
 77 GHz band against slow passives (-7.13 dB). The power-down current at
 slow_passives is twice that of the other crossings, because the buffer's
 reference base keeps its charge (see ``doc/design_failures.rst``).
+
+Decode input stage
+~~~~~~~~~~~~~~~~~~
+
+Review finding 15. Each of band_sel and pd now passes one CMOS Schmitt
+trigger. The block bench ``benches/blocks/decode_tb.sp`` sweeps each pin
+slowly up and down through 1 kohm on the decode alone (``signoff sim``
+runs in the work tree before commit "Model with its bench and testbench,
+decode input stages with the mid-rail row, ...", schematic). The hand
+figures use the square law with threshold voltages from a DC sweep of
+single devices and leave out the body effect of the stacked device, which
+is why they miss at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising threshold, hand / simulated (V)
+     - Falling threshold, hand / simulated (V)
+     - Hysteresis, simulated (V)
+     - vcc/2 (V)
+   * - tt
+     - 0.914 / 0.921
+     - 0.584 / 0.593
+     - 0.329
+     - 0.75
+   * - ss_cold
+     - 0.927 / 0.910
+     - 0.403 / 0.438
+     - 0.473
+     - 0.675
+   * - ss_hot
+     - 0.859 / 0.856
+     - 0.522 / 0.555
+     - 0.300
+     - 0.675
+   * - ff_hot
+     - 0.880 / 0.973
+     - 0.797 / 0.723
+     - 0.250
+     - 0.825
+
+vcc/2 lies inside the hysteresis window at every corner, so a pin held at
+mid-rail keeps the last mode. The same block bench, run with plain
+``ngspice -b`` on copies that set the crossing's MOS corner, temperature
+and supply, keeps vcc/2 inside the window at the crossings too: 0.615 to
+1.021 V against 0.825 V at ss_cold_hv, 0.581 to 0.818 V against 0.675 V at
+ff_hot_lv, and 0.607 to 0.898 V (ff) and 0.573 to 0.947 V (ss) against
+0.75 V at 27 C and 1.5 V, where the passives' crossings leave the decode,
+which has no resistor or capacitor, at the plain MOS corners. The enables
+are off their rails for 8 to 13 ns of the 40 us sweeps, during edges only. The idle bench holds band_sel at vdd/2
+through its 1 kohm from 5 to 7 us, entered from the 24 GHz mode, and
+counts the enabled paths (row decode_midrail). In the CI run of the
+results table it counts exactly one at every corner, also in the runs at
+125 C of the row off_path_ic.
+
+The planted decode fault (``tests/faults/decode_nor24_from_pin.patch``,
+both gates of NOR24 on the band_sel pin) gave no enabled path at tt,
+ss_cold and ff_hot and one at ss_hot, in ``signoff sim`` runs of the idle
+bench on a patched copy in the work tree. In the 24 GHz mode with a
+mid-rail pin, en24_b rises while en24 is high, and the hold-down switch
+turns the 24 GHz path off. The same slip on NAND77 is not caught by this
+row, because the hold-down of the 77 GHz path wins.
+
+Model fit
+~~~~~~~~~
+
+The model bench fits the SystemVerilog model to the transistors at each
+corner and runs it in Icarus at the 41 points of S21 from 77 to 81 GHz.
+In the CI run of the results table (the model's columns are in the
+datasheet) its largest gap to the transistors over 77 to 81 GHz is
+0.003 dB at tt, 0.004 dB at ss_cold, 0.008 dB at ss_hot and 0.005 dB at
+ff_hot, and over 24.00 to 24.25 GHz at most 0.043 dB. The bench took 329
+to 621 s of CPU a corner. In its runs in the work tree the compression
+run took 159 to 244 s of that and the transistor decks 94 to 318 s.
+
+The planted load fault (``tests/faults/load_c1_short.patch``, C1 drawn
+9.45 um long instead of 19.45 um, 278 fF instead of 571 fF) moves the upper
+pole of the load. sp77 on a patched copy, in ``signoff sim`` runs in the
+work tree, puts the 77 GHz peak at 90.25 GHz with 10.09 dB at tt (81.75 GHz
+and 18.33 dB without the fault) and 85.0 GHz with 3.03 dB at ss_hot
+(76.25 GHz and 10.86 dB), from 161-point sweeps over 60 to 100 GHz rerun
+from each run's second-pass deck. S21 over 77 to 81 GHz falls to 4.08,
+3.72, 0.74 and 3.39 dB at tt, ss_cold, ss_hot and ff_hot, so the row
+s21_77g catches it at every corner. The model bench at tt on the same
+patched copy (``signoff sim signoff/dasl.toml model --corner tt``) fits the
+parameters below and then stops with an error, because the amplifier no
+longer compresses by 1 dB within the levels of the compression deck, which
+end at -14 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model parameter at tt
+     - Without the fault (CI run)
+     - With C1 drawn 9.45 um long
+   * - f0_77_ghz
+     - 81.64
+     - 83.56
+   * - gain_77_db
+     - 18.32
+     - 7.71
+   * - q_77
+     - 6.02
+     - 6.95
+   * - nf_77_db
+     - 6.62
+     - 13.95
+   * - f0_24_ghz
+     - 25.30
+     - 29.47
+   * - gain_24_db
+     - 22.62
+     - 18.20
+   * - q_24
+     - 4.39
+     - 1.78
+   * - ip1db_dbm
+     - -19.72
+     - no figure
+
+The fit over 77 to 81 GHz places f0 of the faulty circuit at 83.6 GHz
+while its transistor peak is at 90.25 GHz, because a band-pass fitted to
+the band alone is not held outside it.
+
+Compression sweep at 79 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make p1db-sweep`` runs the bench p1db_sweep at each corner in 77 GHz mode,
+with a tone at 79 GHz stepped in 1 dB steps from -30 to -10 dBm of available
+power after a reference at -40 dBm, 40 cycles a level, from the settled
+bias. The gain is that of the fundamental at rfout into the mixer input
+model over the last 30 cycles of each level, and the input P1dB is
+interpolated where the gain has fallen 1 dB below the reference gain. The
+sweep ran in the work tree on 2026-12-23 with the cells and the
+compression deck of commit "Model with its bench and testbench, decode
+input stages with the mid-rail row, ...", schematic with the extracted
+core. Every corner gave a figure. ff_hot misses the stretch row's -20 dBm,
+because its gain is the highest of the four while its output P1dB is no
+higher than at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at -40 dBm (dB)
+     - Input P1dB (dBm)
+     - Output P1dB (dBm)
+   * - tt
+     - 17.78
+     - -19.70
+     - -2.92
+   * - ss_cold
+     - 14.93
+     - -18.87
+     - -4.94
+   * - ss_hot
+     - 9.71
+     - -15.82
+     - -7.11
+   * - ff_hot
+     - 18.59
+     - -22.55
+     - -4.96
+
+Touchstone files
+~~~~~~~~~~~~~~~~
+
+``make touchstone`` ran in the work tree on 2026-12-23 on the same cells
+and wrote eight three-port files, both modes at the four corners, from the
+.sp runs of sp24 and sp77, each with 110 frequencies from 1 to 105.9 GHz.
+They are not committed. Their S21 at tt (21.76 dB over 24.00 to 24.25 GHz
+in the 24 GHz mode, 16.56 dB over 77 to 81 GHz in the 77 GHz mode) equals
+the CI run's.
+
+Wall time of CI
+~~~~~~~~~~~~~~~
+
+The ``bash .ci/run`` of the results table took 2085 s on 8 cores: 19 s for
+``signoff run signoff/dasl_core.toml`` and 1994 s for ``signoff run
+signoff/dasl.toml``, of which 1683 s for the rows and 310 s for the three
+planted circuit faults, which run after the rows. That is over the 30
+minutes that CI aims at. The model bench (5.5 to 10.4 CPU minutes a corner),
+the function bench and the large bench are the longest runs.
 
 First cut: the schematic
 ------------------------

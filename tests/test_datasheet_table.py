@@ -42,7 +42,7 @@ def write(tmp_path, name, text):
 
 
 def table_of(tmp_path, values, pending=""):
-    rows = datasheet_table.read_rows(write(tmp_path, "limits.toml", LIMITS))
+    rows = datasheet_table.read_rows(write(tmp_path, "dasl.limits.toml", LIMITS))
     records = datasheet_table.read_values(write(tmp_path, "values.csv", HEADER + values), "extracted core")
     return {line[0]: line for line in datasheet_table.build(rows, records, pending)}
 
@@ -104,3 +104,55 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         table_of(tmp_path, "gain,nocorner,9,dB,s\n")
     with pytest.raises(datasheet_table.TableError):
         table_of(tmp_path, "unknown_row,tt,9,dB,s\n")
+
+
+MODEL_LOG = """first_pass_supply_24_ma = 8.3
+f0_77_ghz = 81.635
+gain_77_db = 18.321
+q_77 = 6.0186
+nf_77_db = 6.6245
+f0_24_ghz = 25.296
+gain_24_db = 22.623
+q_24 = 4.3875
+nf_24_db = 2.7892
+tau_band_ns = 16.131
+tau_pd_ns = 153.92
+gain_error_77g_db = 0.002995
+gain_error_24g_db = 0.02244
+ip1db_dbm = -19.719
+"""
+
+
+def test_model_parameters_by_corner(tmp_path):
+    log = write(tmp_path, "command.log", MODEL_LOG)
+    other = write(tmp_path, "other.log", MODEL_LOG.replace("81.635", "76.629"))
+    logs = {"tt": datasheet_table.read_model_log(log), "ss_hot": datasheet_table.read_model_log(other)}
+    table = {line[0]: line for line in datasheet_table.model_table(logs)}
+    assert table["f0_77_ghz"][2:6] == ["81.64", "", "76.63", ""]
+    assert table["ip1db_dbm"][2] == "-19.72"
+    assert table["tau_pd_ns"][-1] == "ns"
+
+
+def test_model_log_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_model_log(str(tmp_path / "absent.log"))
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_model_log(write(tmp_path, "short.log", MODEL_LOG.replace("ip1db_dbm = -19.719\n", "")))
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_model_log(write(tmp_path, "bad.log", MODEL_LOG.replace("16.131", "fast")))
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_model_log(write(tmp_path, "nan.log", MODEL_LOG.replace("16.131", "nan")))
+
+
+def test_rows_outside_the_limits_file_are_own(tmp_path):
+    write(tmp_path, "dasl.limits.toml", LIMITS)
+    config = write(tmp_path, "dasl.toml", f'include = "{tmp_path}/dasl.limits.toml"\n' + """
+[[spec]]
+name = "match"
+figure = "sp.s22_db"
+max = -7
+""")
+    rows = datasheet_table.read_rows(config)
+    records = datasheet_table.read_values(write(tmp_path, "values.csv", HEADER + "match,tt,-9,dB,s\ngain,tt,9,dB,s\n"), "x")
+    names = [line[0] for line in datasheet_table.build(rows, records, set())]
+    assert names == ["gain", "match (own)"]

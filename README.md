@@ -30,7 +30,7 @@ DASL is a dual-band low-noise amplifier IP for an automotive FMCW radar receiver
 
 ## Results
 
-Every figure below comes from the `bash .ci/run` of 2026-12-23 00:49 to 01:20 UTC on a clean clone of commit "Large bench solves each tone run from a nodeset of its settling run", with an empty HOME. The drawn core (cascode24, cascode77, bias_switch) is simulated from its extracted layout, every other cell from its schematic, and nothing from the model, which is not built yet. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the row core_load_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with nf_77g and model_gain_77g failing and both on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states.
+Every figure below comes from the `bash .ci/run` of 2026-12-23 03:40 to 04:15 UTC on a clean clone of commit "Model with its bench and testbench, decode input stages with the mid-rail row, compression bench at every corner, Touchstone and plot generators, two planted faults", with an empty HOME. The drawn core (cascode24, cascode77, bias_switch) is simulated from its extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the row core_load_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g failing, which is on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,13 +39,13 @@ Every figure below comes from the `bash .ci/run` of 2026-12-23 00:49 to 01:20 UT
 | nf_77g | ≤ 7 | 6.62 | 6.55 | 9.41 | 7.19 | dB | missed at ss_hot and ff_hot, pending |
 | nf_24g | ≤ 4.5 (stretch) | 2.79 | 2.60 | 4.23 | 3.18 | dB | met |
 | s11_24g | ≤ -7 | -13.33 | -11.83 | -8.82 | -14.42 | dB | met |
-| s11_77g | ≤ -7 | -14.86 | -14.09 | -14.85 | -15.19 | dB | met |
+| s11_77g | ≤ -7 | -14.86 | -14.09 | -14.85 | -15.18 | dB | met |
 | s22_24g (own) | ≤ -7 | -8.34 | -7.30 | -7.56 | -9.99 | dB | met |
 | s22_77g (own) | ≤ -7 | -9.13 | -10.93 | -8.18 | -8.35 | dB | met |
-| isolation_24port_at_24g | ≤ -15 | -55.12 | -57.03 | -50.72 | -53.48 | dB | met |
-| isolation_24port_at_77g | ≤ -15 | -44.40 | -46.19 | -48.23 | -43.86 | dB | met |
-| k_24mode | ≥ 1 | 25.6 | 41.1 | 46.9 | 17.2 |  | met |
-| k_77mode | ≥ 1 | 15.4 | 22.9 | 27.7 | 11.5 |  | met |
+| isolation_24port_at_24g | ≤ -15 | -55.01 | -56.89 | -50.66 | -53.39 | dB | met |
+| isolation_24port_at_77g | ≤ -15 | -44.41 | -46.20 | -48.24 | -43.87 | dB | met |
+| k_24mode | ≥ 1 | 25.6 | 41.2 | 47.0 | 17.3 |  | met |
+| k_77mode | ≥ 1 | 15.4 | 23.0 | 27.8 | 11.5 |  | met |
 | delta_24mode | ≤ 1 | 0.975 | 0.978 | 0.963 | 0.972 |  | met |
 | delta_77mode | ≤ 1 | 0.977 | 0.980 | 0.962 | 0.975 |  | met |
 | off_path_ic | ≤ 1 | 0.544 | 0.531 | 0.531 | 0.557 | uA | met |
@@ -60,22 +60,23 @@ Every figure below comes from the `bash .ci/run` of 2026-12-23 00:49 to 01:20 UT
 | function | ≥ 2 | 2 | 2 | 2 | 2 |  | met |
 | startup | ≤ 5 | 1.465 | 1.744 | 1.546 | 1.256 | us | met |
 | ptat_loop | ≥ 45 | 73.2 | 75.1 | 75.2 | 71.6 | deg | met |
-| model_gain_77g | ≤ 1 |  |  |  |  | dB | not built, pending |
-| ip1db_79g | ≥ -20 (stretch) |  | -19.22 | -16.30 |  | dBm | no figure at tt and ff_hot (the transient stalls in the buffer cascode), stretch |
+| decode_midrail (own) | = 1 | 1 | 1 | 1 | 1 |  | met |
+| model_gain_77g (model) | ≤ 1 | 0.003 | 0.004 | 0.008 | 0.005 | dB | met |
+| ip1db_79g | ≥ -20 (stretch) | -19.72 | -18.87 | -15.81 | -22.63 | dBm | missed at ff_hot, stretch |
 | core_load_cap (own, core alone) | ≤ 101.4 | 89.4 | 95.3 | 100.5 | 84.4 | fF | met |
 
-The planted faults fail their checks: the start-up leg that never releases fails the row startup, and a reference unit's base strap left off fails LVS of the drawn core. The least S21 over 77 to 81 GHz of the 40 mismatch samples at ss_cold is 13.25 dB. The signoff run of the whole IP took 1812 s of wall time on 8 cores (the core's 28 s), with other simulations running on the machine during its first minutes. The runs behind these figures, the crossings and the noise breakdown are in `doc/runs.rst`. The datasheet, `doc/datasheet.rst`, still gives the first cut's schematic figures and names that run.
+The four planted faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, and C1 of the shared load drawn 9.45 um long instead of 19.45 um fails s21_77g at every corner. The least S21 over 77 to 81 GHz of the 40 mismatch samples at ss_cold is 13.19 dB. The signoff run of the whole IP took 1994 s of wall time on 8 cores (1683 s for the rows and 310 s for the planted faults), and the whole of `.ci/run` 2085 s, over the 30 minutes that CI aims at; the model bench alone takes 5.5 to 10.4 CPU minutes a corner. The runs behind these figures, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
 
 ## Running it
 
-Everything is built from source by `make`: the xschem netlists of the cells and the GDS of the drawn core (`make layout`, Magic). The project needs `signoff`, the sign-off tool of this workplace, together with ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy and pytest. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+Everything is built from source by `make`: the xschem netlists of the cells and the GDS of the drawn core (`make layout`, Magic). The project needs `signoff`, the sign-off tool of this workplace, together with ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus Verilog (`iverilog -g2012`, for the model), GNU make and Python 3 with numpy and pytest (matplotlib for the datasheet plots only). Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
 | `make -j4 results` | netlists the cells, draws the core, runs every bench of `signoff/dasl.toml` once at the typical corner and prints the table of figures (`build/results/table.md`) |
-| `bash .ci/run` | installs what the project uses and runs `make test`: the Python tests, then `signoff run` on `signoff/dasl_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/dasl.toml` (every row of the specification on the whole IP, with the drawn core from its extracted layout), each with its wall time |
+| `bash .ci/run` | installs what the project uses and runs `make test`: the Python tests, the model's testbench in Icarus, then `signoff run` on `signoff/dasl_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/dasl.toml` (every row of the specification on the whole IP, with the drawn core from its extracted layout), each with its wall time |
 
 Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 
@@ -85,7 +86,11 @@ Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 | `make noise-record` | noise77 at ss_hot and the share of each device group in the added noise at 77 and 81 GHz |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings/dasl_crossings.toml`) |
 | `make layout-png` | redraws `doc/img/dasl_core_layout.png` from the GDS |
-| `make datasheet-plots` | redraws the datasheet's plots from the last `signoff run` |
+| `make p1db-sweep` | the compression bench in 1 dB steps from -30 to -10 dBm at 79 GHz at the four corners, with its table and record in `build/p1db_sweep/` |
+| `make touchstone` | three-port Touchstone files (rfin24, rfin77, rfout) of both modes at the four corners, from the .sp runs of sp24 and sp77, in `build/touchstone/` (not committed) |
+| `make model-test` | the self-checking testbench of the SystemVerilog model in Icarus (also part of `make test`) |
+| `make datasheet-plots` | redraws the datasheet's plots from a `signoff run` folder (`SIGNOFF_RUN`) and the last compression sweep |
+| `make datasheet-tables` | writes the datasheet's tables of figures and model parameters from the last `signoff run` of both configurations |
 
 ## Layout of the repository
 
@@ -95,7 +100,8 @@ Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 | layout/ | the Magic script that draws the core (cascode24, cascode77, bias_switch) |
 | spice/ | hand-written levels above them (dasl_core, dasl), the coil model and the mixer input model |
 | benches/ | ngspice decks of every row of the specification, the load probe, the PTAT loop gain, and the crossing corners |
-| tools/ | the two-port check, the load design, the PTAT loop gain, the second pass of the AC benches, the noise breakdown, the layout picture, the results and crossing tables and the datasheet plots |
+| model/ | the real-number SystemVerilog model, its self-checking testbench and the tone sweep that the model bench runs |
+| tools/ | the two-port check, the load design, the PTAT loop gain, the model bench, the second pass of the AC benches, the noise breakdown, the compression table, the Touchstone writer, the layout picture, the results, crossing and datasheet tables and the datasheet plots |
 | signoff/ | the sign-off configurations of the whole IP and of the drawn core, the copy of the locked limits and the pending list |
 | tests/ | Python tests, their cases, and planted faults |
 | doc/ | datasheet, design review, design failures and recorded runs |
