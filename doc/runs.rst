@@ -428,7 +428,11 @@ are off their rails for 8 to 13 ns of the 40 us sweeps, during edges only. The i
 through its 1 kohm from 5 to 7 us, entered from the 24 GHz mode, and
 counts the enabled paths (row decode_midrail). In the CI run of the
 results table it counts exactly one at every corner, also in the runs at
-125 C of the row off_path_ic.
+125 C of the row off_path_ic. The idle bench at the four crossings of
+``make crossings`` (``signoff sim benches/crossings/dasl_crossings.toml
+idle``, in the work tree with the committed decode) also counts exactly one
+at each crossing and in its 125 C run. Its other figures there equal those
+of the crossing table above to the digits printed there.
 
 The planted decode fault (``tests/faults/decode_nor24_from_pin.patch``,
 both gates of NOR24 on the band_sel pin) gave no enabled path at tt,

@@ -18,6 +18,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import spice_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bias_loop.sp"
 CELL = "ptat_bias"
@@ -61,32 +63,9 @@ def insert_probe(netlist):
     return "\n".join(lines) + "\n"
 
 
-def flatten(path, supplied, seen=None):
-    """Text of a deck with its .include lines expanded in place.
-
-    Includes of the cells that signoff supplies (files in the folder
-    'supplied') are dropped, so the probed copy stands alone.
-    """
-    seen = seen or set()
-    path = path.resolve()
-    if path in seen:
-        raise LoopError(f"{path} includes itself")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LoopError(f"cannot read {path}: {error.strerror}")
-    out = []
-    for line in text.splitlines():
-        match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if not match:
-            out.append(line)
-            continue
-        target = (path.parent / match.group(1).strip("'\"")).resolve()
-        if target.parent == supplied.resolve():
-            continue
-        out.append(flatten(target, supplied, seen | {path}))
-    return "\n".join(out)
-
+def flatten(path, supplied):
+    """Text of a deck with its .include lines expanded, the supplied cells dropped."""
+    return spice_deck.flatten(path, supplied, LoopError)
 
 def deck_body(deck, supplied):
     """The bench deck without its title line and .end, includes expanded."""
