@@ -383,3 +383,16 @@ parameters only after the compression run and so printed nothing. The
 small-signal parameters are now fitted and printed before the compression
 run, and the bench still exits with an error when that run gives no input
 P1dB.
+
+Model bench in two processes slows the whole sign-off
+-----------------------------------------------------
+
+The model bench at ff_hot (10.4 CPU minutes) was the last run of the rows
+in CI, so its compression deck was moved into a second ngspice process
+beside the transistor decks, with its own settling run. Alone, the bench
+at ff_hot then took 478 s instead of 622 s. In a whole CI run on 8 cores,
+where signoff already keeps every core busy, the four model benches put
+twelve processes on eight cores, and the rows took 2063 s instead of
+1683 s (the whole ``.ci/run`` 2503 s instead of 2085 s). The bench runs
+its decks one after the other again, and its compression run starts from
+the end of its own settling run.

@@ -72,35 +72,21 @@ def compose(deck, header, netlist, includes=(), commands=()):
     return "\n".join(top + body).replace("$ROOT", str(ROOT)) + "\n.end\n"
 
 
-def start_ngspice(folder, deck_text):
-    """Start one deck as run.sp in its own folder, its output going to run.log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text)
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, text=True)
-    return folder, process
-
-
-def finish_ngspice(job):
-    """Wait for a started deck; its log, or an error if it failed."""
-    folder, process = job
-    try:
-        code = process.wait(timeout=60 * NGSPICE_MINUTES)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise BenchError(f"ngspice in {folder.name} ran past {NGSPICE_MINUTES} minutes")
-    log = (folder / "run.log").read_text()
-    errors = [line.strip() for line in log.splitlines() if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
-    if code != 0 or errors:
-        raise BenchError(f"ngspice in {folder.name} failed (exit {code}): " + "; ".join(errors[:3]))
-    return log
-
-
 def run_ngspice(folder, deck_text):
     """Run one deck as run.sp in its own folder; its log, or an error if it failed."""
-    return finish_ngspice(start_ngspice(folder, deck_text))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * NGSPICE_MINUTES)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice in {folder.name} ran past {NGSPICE_MINUTES} minutes")
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice in {folder.name} failed (exit {done.returncode}): " + "; ".join(errors[:3]))
+    return log
 
 
 def figures(log):
@@ -323,26 +309,12 @@ def amplitude(dbm):
 def run(folder):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"no file {path}")
-
-    # Compression from the deck of the p1db bench, with its own settling run.
-    # It runs beside the transistor decks, because it is as long as they are
-    # and would otherwise double the bench's wall time.
-    compression_job = start_ngspice(folder / "compression", compose(COMPRESSION_DECK, header, netlist))
-    try:
-        run_small_signal(folder, header, netlist, compression_job)
-    finally:
-        if compression_job[1].poll() is None:
-            compression_job[1].kill()
-            compression_job[1].wait()
-
-
-def run_small_signal(folder, header, netlist, compression_job):
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
     # Transistors: both modes, band change and pd release
     transistor = folder / "transistor"
@@ -381,8 +353,15 @@ def run_small_signal(folder, header, netlist, compression_job):
             raise BenchError(f"fitted {name} is not finite")
         print(f"{name} = {value:.5g}")
 
-    # Compression
-    log = finish_ngspice(compression_job)
+    # Compression from the deck of the p1db bench. Its tone run starts from
+    # the end of the settling run above, which stands in for its own.
+    settled = settle[settle[:, 0] >= SETTLE_STOP_S - 100e-9, 4].mean()
+    if not math.isfinite(settled) or settled == 0:
+        raise BenchError("no supply current at the end of the settling run")
+    deck = compose(COMPRESSION_DECK, header, netlist, includes=[transistor / "nodeset_77.spice"],
+                   commands=["set dasl_tone", "set dasl_still = 1", f'set dasl_settled = "{settled:.9g}"',
+                             "optran 1 1 1 100n 10u 0"])
+    log = run_ngspice(folder / "compression", deck)
     compression = figures(log)
     if "ip1db_dbm" not in compression:
         notes = [line.strip() for line in log.splitlines() if line.strip().startswith("note: ")]
