@@ -7,12 +7,16 @@ automotive FMCW radar on IHP SG13G2. It amplifies 24.00 to 24.25 GHz from
 ``band_sel`` chooses the band. It runs from 1.35 to 1.65 V over -40 to
 125 C and needs 10 uA of bias current at ``ibias``. Nothing is trimmed.
 
-Every figure on this page comes from the ``bash .ci/run`` of 2026-12-23 03:40 to 04:15 UTC on a clean clone of commit "Model with its bench and testbench, decode input stages with the mid-rail row, compression bench at every corner, Touchstone and plot generators, two planted faults", with an empty HOME, unless it names another run. The drawn core (cascode24,
-cascode77 and bias_switch) is simulated there from its extracted layout,
-with capacitance only, and every other cell from its schematic (xschem
-netlists, estimated wire loads, lumped coils of Q 15). The table of results
-names the source of each figure. Model figures are those of the
-SystemVerilog model, fitted to the same transistors at each corner.
+Every figure on this page comes from the ``bash .ci/run`` of 2026-12-23
+05:14 to 05:54 UTC on a clean clone of commit "Model bench runs its decks
+one after the other again, since a second process per bench slowed the
+whole sign-off", with an empty HOME, unless it names another run. The drawn
+core (cascode24, cascode77 and bias_switch) is simulated there from its
+extracted layout, with capacitance only, and every other cell from its
+schematic (xschem netlists, estimated wire loads, lumped coils of Q 15).
+The table of results names the source of each figure. Model figures are
+those of the SystemVerilog model, fitted to the same transistors at each
+corner.
 
 How it works
 ------------

@@ -384,15 +384,17 @@ small-signal parameters are now fitted and printed before the compression
 run, and the bench still exits with an error when that run gives no input
 P1dB.
 
-Model bench in two processes slows the whole sign-off
------------------------------------------------------
+Model bench in two processes gains nothing in CI
+------------------------------------------------
 
 The model bench at ff_hot (10.4 CPU minutes) was the last run of the rows
 in CI, so its compression deck was moved into a second ngspice process
 beside the transistor decks, with its own settling run. Alone, the bench
 at ff_hot then took 478 s instead of 622 s. In a whole CI run on 8 cores,
 where signoff already keeps every core busy, the four model benches put
-twelve processes on eight cores, and the rows took 2063 s instead of
-1683 s (the whole ``.ci/run`` 2503 s instead of 2085 s). The bench runs
-its decks one after the other again, and its compression run starts from
-the end of its own settling run.
+twelve processes on eight cores, and the rows took 2063 s, against 1683 s
+in the CI run before. The next CI run with the bench one process again
+took 1974 s for the same rows, so the machine's own spread between runs is
+as large as the difference, and the second process showed no gain for
+more CPU. The bench runs its decks one after the other, and its
+compression run starts from the end of its own settling run.

@@ -13,10 +13,9 @@ Second cut: the extracted core
 Unless a line says otherwise, the figures of this part come from the
 ``signoff run signoff/dasl.toml`` and ``signoff run signoff/dasl_core.toml``
 that ``bash .ci/run`` made in a clean clone of commit "Large bench solves
-each tone run from a nodeset of its settling run" (2026-12-23), whose
-``build/signoff/*/spec/values.csv`` are the source of the results table in
-the README. The runs named ``signoff sim`` were made on the same design in
-the work tree.
+each tone run from a nodeset of its settling run" (2026-12-23). The runs
+named ``signoff sim`` were made on the same design in the work tree. The
+README's results table comes from a later run, named in the next part.
 
 Drawn core
 ~~~~~~~~~~
@@ -375,6 +374,18 @@ crossing (-7.22 dB) and against slow passives (-7.42 dB), and S22 of the
 slow_passives is twice that of the other crossings, because the buffer's
 reference base keeps its charge (see ``doc/design_failures.rst``).
 
+Model, decode input stage and compression
+-----------------------------------------
+
+The figures of this part that name the CI run come from the ``bash
+.ci/run`` of 2026-12-23 05:14 to 05:54 UTC in a clean clone of commit
+"Model bench runs its decks one after the other again, since a second
+process per bench slowed the whole sign-off", whose
+``build/signoff/*/spec/values.csv`` are the source of the results table in
+the README and the datasheet. The drawn core is simulated from its
+extracted layout there too. Runs named ``signoff sim`` or ``make`` were
+made in the work tree, and each says on which cells.
+
 Decode input stage
 ~~~~~~~~~~~~~~~~~~
 
@@ -426,8 +437,7 @@ ff_hot_lv, and 0.607 to 0.898 V (ff) and 0.573 to 0.947 V (ss) against
 which has no resistor or capacitor, at the plain MOS corners. The enables
 are off their rails for 8 to 13 ns of the 40 us sweeps, during edges only. The idle bench holds band_sel at vdd/2
 through its 1 kohm from 5 to 7 us, entered from the 24 GHz mode, and
-counts the enabled paths (row decode_midrail). In the CI run of the
-results table it counts exactly one at every corner, also in the runs at
+counts the enabled paths (row decode_midrail). In the CI run it counts exactly one at every corner, also in the runs at
 125 C of the row off_path_ic. The idle bench at the four crossings of
 ``make crossings`` (``signoff sim benches/crossings/dasl_crossings.toml
 idle``, in the work tree with the committed decode) also counts exactly one
@@ -447,12 +457,12 @@ Model fit
 
 The model bench fits the SystemVerilog model to the transistors at each
 corner and runs it in Icarus at the 41 points of S21 from 77 to 81 GHz.
-In the CI run of the results table (the model's columns are in the
-datasheet) its largest gap to the transistors over 77 to 81 GHz is
+In the CI run (the model's columns are in the datasheet) its largest gap to the transistors over 77 to 81 GHz is
 0.003 dB at tt, 0.004 dB at ss_cold, 0.008 dB at ss_hot and 0.005 dB at
-ff_hot, and over 24.00 to 24.25 GHz at most 0.043 dB. The bench took 329
-to 621 s of CPU a corner. In its runs in the work tree the compression
-run took 159 to 244 s of that and the transistor decks 94 to 318 s.
+ff_hot, and over 24.00 to 24.25 GHz at most 0.043 dB. The bench took 459
+to 793 s of CPU a corner there (329 to 621 s in the CI run before it, with
+the same bench). In its runs in the work tree the compression run took 159
+to 244 s of that and the transistor decks 94 to 318 s.
 
 The planted load fault (``tests/faults/load_c1_short.patch``, C1 drawn
 9.45 um long instead of 19.45 um, 278 fF instead of 571 fF) moves the upper
@@ -556,11 +566,15 @@ the CI run's.
 Wall time of CI
 ~~~~~~~~~~~~~~~
 
-The ``bash .ci/run`` of the results table took 2085 s on 8 cores: 19 s for
-``signoff run signoff/dasl_core.toml`` and 1994 s for ``signoff run
-signoff/dasl.toml``, of which 1683 s for the rows and 310 s for the three
-planted circuit faults, which run after the rows. That is over the 30
-minutes that CI aims at. The model bench (5.5 to 10.4 CPU minutes a corner),
+The CI run took 2408 s on 8 cores: 20 s for
+``signoff run signoff/dasl_core.toml`` and 2322 s for ``signoff run
+signoff/dasl.toml``, of which 1974 s for the rows and 347 s for the three
+planted circuit faults, which run after the rows. The CI run before it, on
+commit "Model with its bench and testbench, decode input stages with the
+mid-rail row, ...", gave the same figures to the last digit of every
+values.csv entry in 2085 s (1683 s for the rows), so the machine's spread
+between runs is about 15 percent. Both are over the 30 minutes that CI aims
+at. The model bench (7.6 to 13.2 CPU minutes a corner in the later run),
 the function bench and the large bench are the longest runs.
 
 First cut: the schematic

@@ -30,7 +30,7 @@ DASL is a dual-band low-noise amplifier IP for an automotive FMCW radar receiver
 
 ## Results
 
-Every figure below comes from the `bash .ci/run` of 2026-12-23 03:40 to 04:15 UTC on a clean clone of commit "Model with its bench and testbench, decode input stages with the mid-rail row, compression bench at every corner, Touchstone and plot generators, two planted faults", with an empty HOME. The drawn core (cascode24, cascode77, bias_switch) is simulated from its extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the row core_load_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g failing, which is on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
+Every figure below comes from the `bash .ci/run` of 2026-12-23 05:14 to 05:54 UTC on a clean clone of commit "Model bench runs its decks one after the other again, since a second process per bench slowed the whole sign-off", with an empty HOME. The drawn core (cascode24, cascode77, bias_switch) is simulated from its extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the row core_load_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g failing, which is on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Every figure below comes from the `bash .ci/run` of 2026-12-23 03:40 to 04:15 UT
 | ip1db_79g | ≥ -20 (stretch) | -19.72 | -18.87 | -15.81 | -22.63 | dBm | missed at ff_hot, stretch |
 | core_load_cap (own, core alone) | ≤ 101.4 | 89.4 | 95.3 | 100.5 | 84.4 | fF | met |
 
-The four planted faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, and C1 of the shared load drawn 9.45 um long instead of 19.45 um fails s21_77g at every corner. The least S21 over 77 to 81 GHz of the 40 mismatch samples at ss_cold is 13.19 dB. The signoff run of the whole IP took 1994 s of wall time on 8 cores (1683 s for the rows and 310 s for the planted faults), and the whole of `.ci/run` 2085 s, over the 30 minutes that CI aims at; the model bench alone takes 5.5 to 10.4 CPU minutes a corner. The runs behind these figures, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
+The four planted faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, and C1 of the shared load drawn 9.45 um long instead of 19.45 um fails s21_77g at every corner. The least S21 over 77 to 81 GHz of the 40 mismatch samples at ss_cold is 13.19 dB. The signoff run of the whole IP took 2322 s of wall time on 8 cores (1974 s for the rows and 347 s for the planted faults), and the whole of `.ci/run` 2408 s, over the 30 minutes that CI aims at; the model bench alone takes 7.6 to 13.2 CPU minutes a corner. An earlier CI run of the same benches gave the same figures in 2085 s, so the machine's spread between runs is about 15 percent. The runs behind these figures, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
 
 ## Running it
 
