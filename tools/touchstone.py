@@ -2,10 +2,11 @@
 """Touchstone 1.1 three-port files of DASL from the sp.dat of an sp24 or sp77 run."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
+
+from twoport import DataError, wrdata_lines
 
 PORTS = ("rfin24", "rfin77", "rfout")
 NAMES = [f"S_{row}_{column}" for row in range(1, 4) for column in range(1, 4)]
@@ -27,50 +28,30 @@ def read_sweeps(path):
     sweep must rise strictly. The sweeps are merged in order of frequency; a
     frequency met again keeps its first row, and must agree with it.
     """
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise TouchstoneError(f"cannot read {path}: {error.strerror}")
     rows = {}
-    names = None
     previous = None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "frequency":
-            pairs = words[1:]
-            if len(pairs) % 2 or pairs[0::2] != pairs[1::2]:
-                raise TouchstoneError(f"{path}:{number}: header is not pairs of real and imaginary columns")
-            names = pairs[0::2]
-            missing = [name for name in NAMES if name not in names]
-            if missing:
-                raise TouchstoneError(f"{path}:{number}: no column {', '.join(missing)}")
-            previous = None
-            continue
-        if names is None:
-            raise TouchstoneError(f"{path}:{number}: data before any header")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise TouchstoneError(f"{path}:{number}: not a number in '{line.strip()}'")
-        if len(values) != 1 + 2 * len(names):
-            raise TouchstoneError(f"{path}:{number}: {len(values)} columns, header has {1 + 2 * len(names)}")
-        if not all(math.isfinite(value) for value in values):
-            raise TouchstoneError(f"{path}:{number}: value is not finite")
-        frequency = values[0]
-        if frequency <= 0:
-            raise TouchstoneError(f"{path}:{number}: frequency {frequency:g} Hz is not positive")
-        if previous is not None and frequency <= previous:
-            raise TouchstoneError(f"{path}:{number}: frequency {frequency:.10g} Hz does not rise")
-        previous = frequency
-        entries = {name: complex(values[1 + 2 * k], values[2 + 2 * k]) for k, name in enumerate(names)}
-        matrix = [entries[name] for name in NAMES]
-        if frequency in rows:
-            if any(abs(old - new) > 1e-6 for old, new in zip(rows[frequency], matrix)):
-                raise TouchstoneError(f"{path}:{number}: {frequency:.10g} Hz again with other values")
-            continue
-        rows[frequency] = matrix
+    try:
+        for number, names, entries in wrdata_lines(path):
+            if entries is None:
+                missing = [name for name in NAMES if name not in names]
+                if missing:
+                    raise TouchstoneError(f"{path}:{number}: no column {', '.join(missing)}")
+                previous = None
+                continue
+            frequency, row = entries
+            if frequency <= 0:
+                raise TouchstoneError(f"{path}:{number}: frequency {frequency:g} Hz is not positive")
+            if previous is not None and frequency <= previous:
+                raise TouchstoneError(f"{path}:{number}: frequency {frequency:.10g} Hz does not rise")
+            previous = frequency
+            matrix = [row[name] for name in NAMES]
+            if frequency in rows:
+                if any(abs(old - new) > 1e-6 for old, new in zip(rows[frequency], matrix)):
+                    raise TouchstoneError(f"{path}:{number}: {frequency:.10g} Hz again with other values")
+                continue
+            rows[frequency] = matrix
+    except DataError as error:
+        raise TouchstoneError(str(error))
     if not rows:
         raise TouchstoneError(f"{path}: no data rows")
     return sorted(rows.items())

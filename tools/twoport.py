@@ -25,14 +25,19 @@ class DataError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Rows of {name: complex} keyed by frequency, from wrdata with wr_vecnames and wr_singlescale."""
+def wrdata_lines(path):
+    """(line number, column names, entries) of each header and data row of a wrdata file.
+
+    The file is written with wr_vecnames and wr_singlescale and may hold
+    several sweeps, each under its own header. A header comes with entries
+    None, a data row with its frequency and {name: complex}.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise DataError(f"cannot read {path}: {error.strerror}")
-    rows, names = {}, None
+    names = None
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words:
@@ -42,6 +47,7 @@ def read_wrdata(path):
             if len(pairs) % 2 or pairs[0::2] != pairs[1::2]:
                 raise DataError(f"{path}:{number}: header is not pairs of real and imaginary columns")
             names = pairs[0::2]
+            yield number, names, None
             continue
         if names is None:
             raise DataError(f"{path}:{number}: data before any header")
@@ -53,8 +59,17 @@ def read_wrdata(path):
             raise DataError(f"{path}:{number}: {len(values)} columns, header has {1 + 2 * len(names)}")
         if not all(math.isfinite(value) for value in values):
             raise DataError(f"{path}:{number}: value is not finite")
-        row = rows.setdefault(values[0], {})
-        row.update({name: complex(values[1 + 2 * k], values[2 + 2 * k]) for k, name in enumerate(names)})
+        yield number, names, (values[0], {name: complex(values[1 + 2 * k], values[2 + 2 * k])
+                                           for k, name in enumerate(names)})
+
+
+def read_wrdata(path):
+    """Rows of {name: complex} keyed by frequency, from wrdata with wr_vecnames and wr_singlescale."""
+    rows = {}
+    for _, _, entries in wrdata_lines(path):
+        if entries is not None:
+            frequency, row = entries
+            rows.setdefault(frequency, {}).update(row)
     if not rows:
         raise DataError(f"{path}: no data rows")
     return rows
