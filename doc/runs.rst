@@ -573,8 +573,10 @@ planted circuit faults, which run after the rows. The CI run before it, on
 commit "Model with its bench and testbench, decode input stages with the
 mid-rail row, ...", gave the same figures to the last digit of every
 values.csv entry in 2085 s (1683 s for the rows), so the machine's spread
-between runs is about 15 percent. Both are over the 30 minutes that CI aims
-at. The model bench (7.6 to 13.2 CPU minutes a corner in the later run),
+between runs is about 15 percent. A later CI run on commit "Touchstone
+writer reads sp.dat through the two-port check's wrdata reader instead of
+its own copy" gave the same values.csv again in 2761 s (2304 s for the
+rows). All three are over the 30 minutes that CI aims at. The model bench (7.6 to 13.2 CPU minutes a corner in the later run),
 the function bench and the large bench are the longest runs.
 
 First cut: the schematic
