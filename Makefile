@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
-BENCHES := sp24 sp77 noise24 noise77 idle large yield function startup p1db
+BENCHES := sp24 sp77 noise24 noise77 idle decode large yield function startup p1db
 
-.PHONY: all netlists test pytest signoff results datasheet-plots datasheet-tables clean layout layout-png crossings noise-record load-design
+.PHONY: all netlists test pytest signoff cpu-table results datasheet-plots datasheet-tables clean layout layout-png crossings noise-record load-design
 
 all: netlists
 
@@ -70,6 +70,12 @@ signoff: netlists layout
 	  echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; \
 	done
 
+# CPU seconds of every bench run and planted fault of the last sign-off of
+# both configurations, from the figure bench_cpu_s of each run
+cpu-table:
+	@mkdir -p build
+	python3 tools/cpu_table.py $(SIGNOFF_CONFIGS:%=build/signoff/%) | tee build/cpu_table.md
+
 # Every bench once at the typical corner, then the table of their figures
 RESULTS := $(BENCHES:%=build/results/%/spec/values.csv)
 
@@ -120,12 +126,12 @@ load-design: $(LOAD_CORNERS:%=load-probe-%)
 	  $(LOAD_DESIGN_ARGS) | tee build/load/design.txt
 
 # Noise of each device group near both band edges at ss_hot, from noise77
-NOISE_RUN := build/records/noise77/spec/noise77/ss_hot
+NOISE_RUN := build/records/noise77/spec/noise77/ss_hot_record_1.0
 
 noise-record: netlists layout
 	@rm -rf build/records/noise77
 	@mkdir -p build/records
-	-signoff sim signoff/dasl.toml noise77 --corner ss_hot --out build/records/noise77 | tee build/records/noise77.log
+	-signoff sim signoff/dasl.toml noise77 --corner ss_hot --at record=1 --out build/records/noise77 | tee build/records/noise77.log
 	python3 tools/noise_breakdown.py --netlist $(NOISE_RUN)/cells.spice \
 	  77GHz=$(NOISE_RUN)/breakdown_77g.txt 81GHz=$(NOISE_RUN)/breakdown_81g.txt | tee build/records/noise_breakdown.md
 

@@ -1,8 +1,9 @@
 * Input compression of DASL at 79 GHz in 77 GHz mode, from a stepped tone
-* The deck that includes this sets the levels in dBm of available power:
-* .param reference_dbm=-40 first_dbm=-24 step_db=2 levels=6
+* The deck that includes this sets the levels in dBm of available power, and
+* the cycles of each level, of which the last window cycles are measured:
+* .param reference_dbm=-40 first_dbm=-24 step_db=2 levels=6 cycles=20 window=12
 
-.param f77=79g cycles=40
+.param f77=79g
 .param ramp=1 tone=0
 .param tstart={4/f77}
 .param tlevel={cycles/f77}
@@ -13,6 +14,7 @@
 .csparam f77={f77}
 .csparam tstart={tstart}
 .csparam tlevel={tlevel}
+.csparam window={window}
 
 * Supply ramp from zero for the settling run, steady supply for the tone
 * run, which takes its operating point from the end of the settling run
@@ -63,6 +65,9 @@ xmixer rfout 0 mixer_load
 let pi = 3.141592653589793
 let bank = 24
 if $?dasl_tone
+  * Newton from the nodeset, else source stepping, as in sparams.spice
+  optran 1 0 1 100n 10u 0
+
   * Tone run from the settled bias
   * A step limit of 1/32 period paces the tone, so that ngspice never steps
   * across a period. The tone used to follow the settling within one
@@ -109,10 +114,14 @@ if $?dasl_tone
   let settled = $dasl_settled
   let biased = abs(start_current - settled) lt (1e-2*abs(settled) + 1e-6)
 
-  * Fundamental over the last 30 cycles of each level
+  * Fundamental over the last window cycles of each level
   * Trapezoids on the raw points, since meas from= and to= take the window
-  * edges rounded to six digits, which moves them by picoseconds. The window
-  * holds the steps that lie wholly inside it, so it is divided by their span.
+  * edges rounded to six digits, which moves them by picoseconds. The paced
+  * steps need not fall on the level's edges, so the window starts at the
+  * last point before its nominal start and spans whole cycles from there;
+  * a window cut to the points inside lost part of a step and read the
+  * limiter case of tests/cases 0.01 to 0.02 dB high. It is divided by the
+  * span of its steps.
   let s = v(rfout)*sin(2*pi*f77*time)
   let c = v(rfout)*cos(2*pi*f77*time)
   let sstep = (s[0,n-2] + s[1,n-1])*step
@@ -122,8 +131,10 @@ if $?dasl_tone
   let k = 0
   while k le levels
     let wend = tstart + (k + 1)*tlevel
-    let wstart = wend - 30/f77
-    let inside = (tprev ge wstart) & (tnext le wend)
+    let nominal = wend - window/f77
+    let wstart = vecmax(time*(time le nominal))
+    let wend = wstart + window/f77
+    let inside = (tprev ge wstart - pace/100) & (tnext le wend + pace/100)
     let span = mean(step*inside)*(n - 1)
     let si = mean(sstep*inside)*(n - 1)/2
     let ci = mean(cstep*inside)*(n - 1)/2
@@ -209,7 +220,7 @@ else
   let missing = 1e30
   let settled = missing
   let early = missing
-  tran 2n 3u 1.8u 2n
+  tran 2n 3u 1.8u 5n
   meas tran settled avg i(vsupply) from=2.9u to=3u > /dev/null
   meas tran early avg i(vsupply) from=1.9u to=2u > /dev/null
   let still = (settled lt missing) * (abs(settled - early) lt (5e-3*abs(settled) + 1e-6))
@@ -222,8 +233,8 @@ else
   * The tone run is a copy of this deck with that nodeset, whose operating
   * point is solved as in the second pass of sparams.spice: by Newton, gmin or
   * source stepping, with no transient operating point
-  optran 1 1 1 100n 10u 0
   set dasl_tone
   source tone.sp
+  shell python3 $ROOT/tools/bench_cpu.py
 end
 .endc

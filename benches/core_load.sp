@@ -47,5 +47,6 @@ let y = -i(vac) / v(out)
 let load_cap_ff = imag(y) / (2 * pi * 79e9) * 1e15
 let load_g_ms = real(y) * 1e3
 print load_cap_ff load_g_ms
+shell python3 $ROOT/tools/bench_cpu.py
 .endc
 .end

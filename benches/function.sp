@@ -8,6 +8,12 @@
 .param f24=24.1g
 .param f77=79g
 
+* Tone lengths, 24 and 40 cycles, measured over their second halves
+.param gate24=1n
+.param gate77=0.5n
+.csparam gate24={gate24}
+.csparam gate77={gate77}
+
 * Tones of -40 dBm available, 6.3 mV open circuit
 .param amp=6.325m
 
@@ -16,14 +22,14 @@ vsupply supply 0 pwl(0 0 1u {vdd})
 vband band_drive 0 pwl(0 0 {tband} 0 {tband+100p} {vdd})
 vpd pd_drive 0 0
 
-* Gated tones of 2 ns behind 50 ohm
-* The closing source starts at the phase the tone has reached after 2 ns, so
-* that the pair cancels although 2 ns is no whole number of 24.1 GHz cycles.
+* Gated tones behind 50 ohm
+* The closing source starts at the phase the tone has reached at the end of
+* its gate, so that the pair cancels on any gate length.
 v24on tone24a 0 sin(0 {amp} {f24} {t24})
-v24off tone24b tone24a sin(0 {-amp} {f24} {t24+2n} 0 {360*(f24*2n-floor(f24*2n))})
+v24off tone24b tone24a sin(0 {-amp} {f24} {t24+gate24} 0 {360*(f24*gate24-floor(f24*gate24))})
 r24 tone24b rfin24 50
 v77on tone77a 0 sin(0 {amp} {f77} {t77})
-v77off tone77b tone77a sin(0 {-amp} {f77} {t77+2n} 0 {360*(f77*2n-floor(f77*2n))})
+v77off tone77b tone77a sin(0 {-amp} {f77} {t77+gate77} 0 {360*(f77*gate77-floor(f77*gate77))})
 r77 tone77b rfin77 50
 
 xmixer rfout 0 mixer_load
@@ -34,10 +40,15 @@ xmixer rfout 0 mixer_load
 * every 1/32 period of each tone, and ngspice never steps across one.
 .param pace24={1/(32*f24)}
 .param pace77={1/(32*f77)}
-vpace24 pace24 0 pulse(0 1 {t24} {pace24} {pace24} {pace24} {4*pace24} {ceil(8*f24*2n)})
+vpace24 pace24 0 pulse(0 1 {t24} {pace24} {pace24} {pace24} {4*pace24} {ceil(8*f24*gate24)})
 rpace24 pace24 0 1k
-vpace77 pace77 0 pulse(0 1 {t77} {pace77} {pace77} {pace77} {4*pace77} {ceil(8*f77*2n)})
+vpace77 pace77 0 pulse(0 1 {t77} {pace77} {pace77} {pace77} {4*pace77} {ceil(8*f77*gate77)})
 rpace77 pace77 0 1k
+
+* The bias moves slowly outside the tones, so the step limit is 5 ns, but
+* the band change is paced at 1 ns for its settling time
+vpaceband paceband 0 pulse(0 1 {tband} 1n 1n 1n 4n {ceil((t77-tband)/4n)})
+rpaceband paceband 0 1k
 
 .save v(rfout) v(xdut.in77)
 
@@ -54,9 +65,9 @@ let f77 = tone[2]
 let t77 = tone[3]
 let band = @vband[pwl]
 let tband = band[2]
-let tstop = t77 + 2.05n
+let tstop = t77 + gate77 + 50p
 
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 5n
 
 let n = length(time)
 let tprev = time[0,n-2]
@@ -66,18 +77,18 @@ let step = tnext - tprev
 * Largest step during each tone
 * An aborted transient still leaves its vectors, so the run must also reach
 * the end of the second tone before any figure is printed.
-let inside = (tprev ge t24) & (tnext le t24 + 2n)
+let inside = (tprev ge t24) & (tnext le t24 + gate24)
 let step24 = vecmax(step*inside)
-let inside = (tprev ge t77) & (tnext le t77 + 2n)
+let inside = (tprev ge t77) & (tnext le t77 + gate77)
 let step77 = vecmax(step*inside)
-let complete = time[n-1] ge t77 + 2n
+let complete = time[n-1] ge t77 + gate77
 let paced = complete & (step24 le 1.001/(32*f24)) & (step77 le 1.001/(32*f77))
 
-* Fundamental over the whole cycles of the last 1 ns of each tone
+* Fundamental over the whole cycles of the second half of each tone
 * Trapezoids on the raw points, since meas from= and to= take the window
 * edges rounded to six digits, which moves them by picoseconds.
-let wend = t24 + 2n
-let wstart = wend - floor(f24*1n)/f24
+let wend = t24 + gate24
+let wstart = wend - floor(f24*gate24/2)/f24
 let inside = (tprev ge wstart) & (tnext le wend)
 let s = v(rfout)*sin(2*pi*f24*time)
 let c = v(rfout)*cos(2*pi*f24*time)
@@ -86,8 +97,8 @@ let ci = mean((c[0,n-2] + c[1,n-1])*step*inside)*(n-1)/2
 let out24 = 2*sqrt(si^2 + ci^2)/(wend - wstart)
 let gain_24_db = 20*log10(2*out24/amp)
 
-let wend = t77 + 2n
-let wstart = wend - floor(f77*1n)/f77
+let wend = t77 + gate77
+let wstart = wend - floor(f77*gate77/2)/f77
 let inside = (tprev ge wstart) & (tnext le wend)
 let s = v(rfout)*sin(2*pi*f77*time)
 let c = v(rfout)*cos(2*pi*f77*time)
@@ -129,5 +140,6 @@ if paced
 else
   echo "note: the transient stopped early or a step during a tone exceeds 1/32 period, no figures"
 end
+shell python3 $ROOT/tools/bench_cpu.py
 .endc
 .end

@@ -1,13 +1,13 @@
 * DASL idle currents and voltages in each mode
 .include common.spice
 
-* Supply ramp, 24 GHz mode, band_sel at vdd/2 from 5 us, 77 GHz mode from
-* 7 us, power-down from 10 us. Power-down gets 12 us, because at -40 C the
-* buffer's power-down detector switches only 5.5 us after pd rises, and the
-* supply current then creeps down for some 6 us more.
+* Supply ramp, 24 GHz mode, 77 GHz mode from 5 us, power-down from 8 us.
+* Power-down gets 12 us, because at -40 C the buffer's power-down detector
+* switches only 5.5 us after pd rises, and the supply current then creeps
+* down for some 6 us more. band_sel at vdd/2 has a bench of its own (decode).
 vsupply supply 0 pwl(0 0 1u {vdd})
-vband band_drive 0 pwl(0 0 5u 0 5.0001u {vdd/2} 7u {vdd/2} 7.0001u {vdd})
-vpd pd_drive 0 pwl(0 0 10u 0 10.0001u {vdd})
+vband band_drive 0 pwl(0 0 5u 0 5.0001u {vdd})
+vpd pd_drive 0 pwl(0 0 8u 0 8.0001u {vdd})
 
 * Ports terminated, no RF
 r24 rfin24 0 50
@@ -29,7 +29,9 @@ xmix rfout 0 mixer_load
 .save @n.xdut.xbias.xms77.nsg13_hv_nmos[ids] @n.xdut.xbias.xms24.nsg13_hv_nmos[ids]
 
 .control
-tran 2n 22u 0 2n
+* Only bias moves here, but at a 5 ns step limit tt stopped with "timestep
+* too small" 3.9 us into power-down, so the limit stays at 2 ns
+tran 2n 20u 0 2n
 
 * Figures in the units they are printed in
 let power_mw = -1e3 * v(supply) * i(vsupply)
@@ -65,28 +67,20 @@ foreach vector power_mw in77_ua cas77_ua core_ua vcb vce_in24 vce_cas24 vce_in77
   meas tran early avg $vector from=3.9u to=4u > /dev/null
   let moved_24 = moved_24 + (late ge missing) + (abs(late - early) gt (5e-3 * abs(late) + 1e-3))
 end
-let moved_mid = 0
-foreach vector power_mw in24_ua in77_ua core_ua
-  let late = missing
-  let early = missing
-  meas tran late avg $vector from=6.9u to=7u > /dev/null
-  meas tran early avg $vector from=5.9u to=6u > /dev/null
-  let moved_mid = moved_mid + (late ge missing) + (abs(late - early) gt (5e-3 * abs(late) + 1e-3))
-end
 let moved_77 = 0
 foreach vector power_mw in24_ua cas24_ua core_ua vcb vce_in24 vce_cas24 vce_in77 vce_cas77 vce_buffer vce_buffer_cascode
   let late = missing
   let early = missing
-  meas tran late avg $vector from=9.9u to=10u > /dev/null
-  meas tran early avg $vector from=8.9u to=9u > /dev/null
+  meas tran late avg $vector from=7.9u to=8u > /dev/null
+  meas tran early avg $vector from=6.9u to=7u > /dev/null
   let moved_77 = moved_77 + (late ge missing) + (abs(late - early) gt (5e-3 * abs(late) + 1e-3))
 end
 let moved_pd = 0
 foreach vector current_ua vce_in24 vce_cas24 vce_in77 vce_cas77 vce_buffer vce_buffer_cascode
   let late = missing
   let early = missing
-  meas tran late avg $vector from=21.9u to=22u > /dev/null
-  meas tran early avg $vector from=20.9u to=21u > /dev/null
+  meas tran late avg $vector from=19.9u to=20u > /dev/null
+  meas tran early avg $vector from=18.9u to=19u > /dev/null
   let moved_pd = moved_pd + (late ge missing) + (abs(late - early) gt (5e-3 * abs(late) + 1e-3))
 end
 
@@ -95,8 +89,8 @@ let power_24 = missing
 let power_77 = missing
 let current_pd = missing
 meas tran power_24 avg power_mw from=4.9u to=5u > /dev/null
-meas tran power_77 avg power_mw from=9.9u to=10u > /dev/null
-meas tran current_pd avg current_ua from=21.9u to=22u > /dev/null
+meas tran power_77 avg power_mw from=7.9u to=8u > /dev/null
+meas tran current_pd avg current_ua from=19.9u to=20u > /dev/null
 
 let off_in77 = missing
 let off_cas77 = missing
@@ -104,32 +98,22 @@ let off_in24 = missing
 let off_cas24 = missing
 meas tran off_in77 max in77_ua from=4.9u to=5u > /dev/null
 meas tran off_cas77 max cas77_ua from=4.9u to=5u > /dev/null
-meas tran off_in24 max in24_ua from=9.9u to=10u > /dev/null
-meas tran off_cas24 max cas24_ua from=9.9u to=10u > /dev/null
-
-* Input devices in their own modes and with band_sel at vdd/2
-let own_in24 = missing
-let own_in77 = missing
-let mid_in24 = missing
-let mid_in77 = missing
-meas tran own_in24 avg in24_ua from=4.9u to=5u > /dev/null
-meas tran own_in77 avg in77_ua from=9.9u to=10u > /dev/null
-meas tran mid_in24 avg in24_ua from=6.9u to=7u > /dev/null
-meas tran mid_in77 avg in77_ua from=6.9u to=7u > /dev/null
+meas tran off_in24 max in24_ua from=7.9u to=8u > /dev/null
+meas tran off_cas24 max cas24_ua from=7.9u to=8u > /dev/null
 
 let core_24 = missing
 let core_77 = missing
 let vcb_24 = missing
 let vcb_77 = missing
 meas tran core_24 avg core_ua from=4.9u to=5u > /dev/null
-meas tran core_77 avg core_ua from=9.9u to=10u > /dev/null
+meas tran core_77 avg core_ua from=7.9u to=8u > /dev/null
 meas tran vcb_24 min vcb from=4.9u to=5u > /dev/null
-meas tran vcb_77 min vcb from=9.9u to=10u > /dev/null
+meas tran vcb_77 min vcb from=7.9u to=8u > /dev/null
 
 let vce_max = 0
 let vce_missing = 0
 foreach branch vce_in24 vce_cas24 vce_in77 vce_cas77 vce_buffer vce_buffer_cascode
-  foreach stop 5u 10u 22u
+  foreach stop 5u 8u 20u
     let start = $stop - 100n
     let peak = missing
     meas tran peak max $branch from=$&start to=$stop > /dev/null
@@ -142,14 +126,11 @@ end
 if moved_24 > 0
   echo "note: 24 GHz mode not settled at 5 us"
 end
-if moved_mid > 0
-  echo "note: band_sel at vdd/2 not settled at 7 us"
-end
 if moved_77 > 0
-  echo "note: 77 GHz mode not settled at 10 us"
+  echo "note: 77 GHz mode not settled at 8 us"
 end
 if moved_pd > 0
-  echo "note: power-down not settled at 22 us"
+  echo "note: power-down not settled at 20 us"
 end
 if moved_24 = 0 & power_24 < missing
   echo "power_24_mw = $&power_24"
@@ -164,20 +145,6 @@ end
 if moved_24 = 0 & moved_77 = 0 & moved_pd = 0 & vce_missing = 0
   echo "idle_vce_max_v = $&vce_max"
 end
-* A path counts as on at 90 percent or more of its own mode's input current
-* and as off at 1 uA or less. A path in between gives no figure.
-if moved_24 = 0 & moved_77 = 0 & moved_mid = 0 & own_in24 < missing & own_in77 < missing & mid_in24 < missing & mid_in77 < missing
-  let on24 = mid_in24 ge 0.9 * own_in24
-  let on77 = mid_in77 ge 0.9 * own_in77
-  let off24 = mid_in24 le 1
-  let off77 = mid_in77 le 1
-  if (on24 | off24) & (on77 | off77)
-    let midrail_paths = on24 + on77
-    echo "midrail_paths = $&midrail_paths"
-  else
-    echo "error: band_sel at vdd/2 leaves a path half on, 24 GHz $&mid_in24 uA of $&own_in24 uA, 77 GHz $&mid_in77 uA of $&own_in77 uA"
-  end
-end
 if moved_pd = 0 & current_pd < missing
   echo "pd_current_ua = $&current_pd"
 end
@@ -189,5 +156,6 @@ if moved_24 = 0 & moved_77 = 0 & core_24 < missing & core_77 < missing
   let ptat_core_ua = min(core_24, core_77)
   echo "ptat_core_ua = $&ptat_core_ua"
 end
+shell python3 $ROOT/tools/bench_cpu.py
 .endc
 .end

@@ -25,6 +25,9 @@ let missing = 1e30
 set branches = ( v(xdut.mid24)-v(xdut.emit24) v(xdut.load)-v(xdut.mid24) v(xdut.mid77)-v(xdut.emit77) v(xdut.load)-v(xdut.mid77) v(xdut.buffer_mid)-v(xdut.xbuffer.emit) v(xdut.col)-v(xdut.buffer_mid) v(xdut.xbuffer.rbias)-v(xdut.xbuffer.remit) v(xdut.xcore.bias24) v(xdut.xcore.bias77) v(xdut.xbias.sense) v(xdut.xbias.base)-v(xdut.xbias.emitter) )
 
 if $?dasl_case
+  * Newton from the nodeset, else source stepping, as in sparams.spice
+  optran 1 0 1 100n 10u 0
+
   * Tone run of one case from its settled bias, 40 cycles measured from 6
   * cycles after the tone starts. At ff_hot the 24 GHz case stalls in the
   * saturated buffer cascode with a step of 1/40 period, so it runs at 1/100.
@@ -108,7 +111,7 @@ else
       alterparam powerdown=1
     end
     reset
-    tran 2n 3u 1.8u 2n
+    tran 2n 3u 1.8u 5n
     let missing = 1e30
     let settled = missing
     let early = missing
@@ -125,7 +128,6 @@ else
   * Tone runs, each of which replaces the circuit. Their operating points
   * are solved as in the second pass of sparams.spice: from the nodeset by
   * Newton, gmin or source stepping, with no transient operating point.
-  optran 1 1 1 100n 10u 0
   foreach case 24 77 0
     if $case = 24
       set dasl_settled = "$settled_24"
@@ -189,6 +191,7 @@ else
     let vce_peak_v = max(max(peak_24, peak_77), peak_pd)
     echo "vce_peak_v = $&vce_peak_v"
   end
+  shell python3 $ROOT/tools/bench_cpu.py
 end
 .endc
 .end

@@ -68,10 +68,16 @@ xrppd rppdref 0 0 rppd w=1e-6 l=10e-6 m=1 b=0
 set wr_singlescale
 set wr_vecnames
 if $?dasl_second_pass
+  * Newton from the nodeset, else source stepping, as in sparams.spice
+  optran 1 0 1 100n 10u 0
+
   * Second pass: the DC operating point from the nodeset of the first pass,
   * refused as in sparams.spice if either copy's supply current differs from
-  * the transient's by more than 1 percent or its PTAT core is not running
-  op
+  * the transient's by more than 1 percent or its PTAT core is not running.
+  * keepopinfo keeps the point of the first AC run, which is checked.
+  option keepopinfo
+  ac lin 889 1e9 112e9
+  setplot previous
   let second24 = abs(i(vsup24))
   let second77 = abs(i(vsup77))
   let first24_ma = $dasl_first24 * 1e3
@@ -94,10 +100,10 @@ if $?dasl_second_pass
   if v(vcc77) - v(xdut77.pbias) < 0.3
     echo "Error: PTAT core of the 77 GHz copy not running at the operating point"
   end
+  setplot next
   * Two AC runs only, since each solves the operating point again (minutes on
-  * the extracted core). The load node driven by the 1 A probe: its
-  * impedance, and the buffer's output against it
-  ac lin 889 1e9 112e9
+  * the extracted core). The load node driven by the 1 A probe, which the
+  * run above gave: its impedance, and the buffer's output against it
   wrdata probe.dat v(load24) v(load77) v(cmim10) v(cmim20) v(rppdref) v(rfouta) v(rfoutb)
   * The active input driven from 50 ohm instead: the cascode's current into
   * the load node, so that the tool can predict S21 with any load
@@ -111,7 +117,7 @@ else
   * First pass: a 5 us transient from a 1 us supply ramp starts both PTAT
   * cores, and the node voltages at its end become the nodeset of the second
   * pass (as in sparams.spice)
-  tran 1n 5u 4.95u 1n
+  tran 1n 5u 4.95u 5n
   let first24 = abs(i(vsup24)[length(i(vsup24)) - 1])
   let first77 = abs(i(vsup77)[length(i(vsup77)) - 1])
   set dasl_first24 = "$&first24"
@@ -120,8 +126,8 @@ else
   write first_pass.raw
   shell python3 $ROOT/tools/second_pass.py
   set dasl_second_pass
-  optran 1 1 1 100n 10u 0
   source second_pass.sp
+  shell python3 $ROOT/tools/bench_cpu.py
 end
 .endc
 .end

@@ -19,6 +19,9 @@ xpad rfout 0 mixer_pad
 set wr_singlescale
 set wr_vecnames
 if $?dasl_stage
+  * Newton from the nodeset, else source stepping, as in sparams.spice
+  optran 1 0 1 100n 10u 0
+
   * Second pass of one mode, solved and refused as in sparams.spice. The
   * 24 GHz mode starts from the first pass, the 77 GHz mode from the end of
   * the settling run.
@@ -46,14 +49,19 @@ if $?dasl_stage
     alterparam trelease=700n
     reset
     save all @l.xdut.xle77.lcoil[i] @l.xdut.xle24.lcoil[i]
-    tran 100n 2.5u 0 1n
+    tran 100n 2.5u 0 2n
     let second_supply = abs(i(vsupply)[0])
     let headroom = v(vcc)[0] - v(xdut.pbias)[0]
   else
+    * S21 at 100 MHz steps over the band, of which the model bench fits
+    * every fifth and compares all. keepopinfo keeps the run's operating
+    * point, which is checked below.
     alterparam band_start=1
     alterparam band_end=1
     reset
-    op
+    option keepopinfo
+    sp lin 41 77e9 81e9
+    setplot previous
     let second_supply = abs(i(vsupply))
     let headroom = v(vcc) - v(xdut.pbias)
   end
@@ -78,9 +86,7 @@ if $?dasl_stage
     write settle.raw
     shell python3 $ROOT/tools/second_pass.py settle.raw second_77.sp nodeset_77.spice
   else
-    * S21 at 100 MHz steps over the band, of which the model bench fits
-    * every fifth and compares all
-    sp lin 41 77e9 81e9
+    setplot next
     wrdata s21_77.dat S_3_2
     noise v(rfout) v77 lin 17 77e9 81e9
     setplot previous
@@ -89,13 +95,12 @@ if $?dasl_stage
   end
 else
   * First pass in the 24 GHz mode, as in sparams.spice
-  tran 1n 5u 4.95u 1n
+  tran 1n 5u 4.95u 5n
   let first_supply = abs(i(vsupply)[length(i(vsupply)) - 1])
   set dasl_first_supply = "$&first_supply"
   set filetype=ascii
   write first_pass.raw
   shell python3 $ROOT/tools/second_pass.py first_pass.raw second_24.sp nodeset_24.spice
-  optran 1 1 1 100n 10u 0
   set dasl_stage = 24
   source second_24.sp
   set dasl_stage = 77

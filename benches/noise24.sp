@@ -8,22 +8,27 @@ ridle rfin77 0 50 noisy=0
 
 .control
 if $?dasl_second_pass
+  * Newton from the nodeset, else source stepping, as in sparams.spice
+  optran 1 0 1 100n 10u 0
+
   * Second pass: the DC operating point from the nodeset of the first pass,
-  * solved and refused as in sparams.spice
-  op
-  let second_supply = abs(i(vsupply))
+  * solved and refused as in sparams.spice. keepopinfo keeps the point of
+  * the noise run, two plots behind its spectrum.
+  option keepopinfo
+  noise v(rfout) vsrc lin 11 24e9 24.25e9
+  setplot previous
+  setplot previous
   let first_supply_ma = $dasl_first_supply * 1e3
-  let second_supply_ma = second_supply * 1e3
+  let second_supply_ma = abs(i(vsupply)) * 1e3
   echo "first_pass_supply_ma = $&first_supply_ma"
   echo "second_pass_supply_ma = $&second_supply_ma"
-  if abs(second_supply - $dasl_first_supply) > 0.01 * $dasl_first_supply
+  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma
     echo "Error: supply current of the second pass differs from the transient's by more than 1 percent"
   end
   if v(vcc) - v(xdut.pbias) < 0.3
     echo "Error: PTAT core not running at the operating point"
   end
-  noise v(rfout) vsrc lin 11 24e9 24.25e9
-  setplot previous
+  setplot next
   let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
   let nf_max_db = vecmax(nf)
   print nf_max_db
@@ -33,15 +38,15 @@ if $?dasl_second_pass
 else
   * First pass: a transient operating point, whose node voltages become the
   * nodeset of the second pass (see sparams.spice)
-  tran 1n 5u 4.95u 1n
+  tran 1n 5u 4.95u 5n
   let first_supply = abs(i(vsupply)[length(i(vsupply)) - 1])
   set dasl_first_supply = "$&first_supply"
   set filetype=ascii
   write first_pass.raw
   shell python3 $ROOT/tools/second_pass.py
   set dasl_second_pass
-  optran 1 1 1 100n 10u 0
   source second_pass.sp
+  shell python3 $ROOT/tools/bench_cpu.py
 end
 .endc
 .end

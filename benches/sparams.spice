@@ -14,30 +14,49 @@ set wr_singlescale
 set wr_vecnames
 if $?dasl_second_pass
   * Second pass: the DC operating point from the nodeset of the first pass.
-  * Newton alone converges from it at ss_cold only. At tt dynamic gmin
-  * stepping converges, and at ss_hot and ff_hot both gmin steppings fail and
-  * source stepping converges, which could settle in another state. So the
-  * point is refused if its supply current differs from the transient's by
-  * more than 1 percent, or if the PTAT core is not running. Each sp run below
-  * solves the point again by the same path from the same nodeset.
-  op
-  let second_supply = abs(i(vsupply))
+  * Newton alone converges from it at ss_cold only. Both gmin steppings fail
+  * at ss_hot and ff_hot after thousands of iterations, and at tt they take
+  * as long as source stepping to the same point, so source stepping follows
+  * Newton. It could settle in another state, and each sp run solves the
+  * point again, so keepopinfo keeps each run's point, and a run is refused
+  * if its supply current differs from the transient's by more than 1
+  * percent, or if the PTAT core is not running. The last sweep runs on to
+  * 110 GHz, which a decade sweep from 1 GHz steps over (its last point is
+  * 105.9 GHz).
+  optran 1 0 1 100n 10u 0
+  option keepopinfo
+
+  sp dec 40 1e9 110e9
+  setplot previous
   let first_supply_ma = $dasl_first_supply * 1e3
-  let second_supply_ma = second_supply * 1e3
+  let second_supply_ma = abs(i(vsupply)) * 1e3
   echo "first_pass_supply_ma = $&first_supply_ma"
   echo "second_pass_supply_ma = $&second_supply_ma"
-  if abs(second_supply - $dasl_first_supply) > 0.01 * $dasl_first_supply
-    echo "Error: supply current of the second pass differs from the transient's by more than 1 percent"
+  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(xdut.pbias) < 0.3
+    echo "Error: operating point of the wide sweep is not the transient's"
   end
-  if v(vcc) - v(xdut.pbias) < 0.3
-    echo "Error: PTAT core not running at the operating point"
-  end
-  sp dec 40 1e9 110e9
+  setplot next
   wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
   set appendwrite
+
   sp lin 11 24e9 24.25e9
+  setplot previous
+  let first_supply_ma = $dasl_first_supply * 1e3
+  let second_supply_ma = abs(i(vsupply)) * 1e3
+  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(xdut.pbias) < 0.3
+    echo "Error: operating point of the 24 GHz band sweep is not the transient's"
+  end
+  setplot next
   wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
-  sp lin 17 77e9 81e9
+
+  sp lin 133 77e9 110e9
+  setplot previous
+  let first_supply_ma = $dasl_first_supply * 1e3
+  let second_supply_ma = abs(i(vsupply)) * 1e3
+  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(xdut.pbias) < 0.3
+    echo "Error: operating point of the 77 to 110 GHz sweep is not the transient's"
+  end
+  setplot next
   wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 else
   * First pass: the whole IP has no DC solution from a zero start, and the
@@ -50,15 +69,17 @@ else
   * to zero and ramps up again over 1 us, so the start-up circuit always
   * acts. ngspice's transient operating point, which steps the supply on
   * from an all-zero state, lost the extracted core's shorted dummies at
-  * ss_cold (NaN in their self-heating), so it is not used.
-  tran 1n 5u 4.95u 1n
+  * ss_cold (NaN in their self-heating), so it is not used. The step limit
+  * is 5 ns. At 20 ns noise77's first pass stopped at tt with "timestep too
+  * small" in the buffer during the ramp, and 1 ns took three times the CPU.
+  tran 1n 5u 4.95u 5n
   let first_supply = abs(i(vsupply)[length(i(vsupply)) - 1])
   set dasl_first_supply = "$&first_supply"
   set filetype=ascii
   write first_pass.raw
   shell python3 $ROOT/tools/second_pass.py
   set dasl_second_pass
-  optran 1 1 1 100n 10u 0
   source second_pass.sp
+  shell python3 $ROOT/tools/bench_cpu.py
 end
 .endc

@@ -102,5 +102,6 @@ meas tran vbase avg v(xa.base) from=9u to=10u
 meas tran vsense avg v(xa.sense) from=9u to=10u
 let vcb = vsense - vbase
 echo "q1_vcb_v = $&vcb"
+shell python3 $ROOT/tools/bench_cpu.py
 .endc
 .end

@@ -398,3 +398,46 @@ took 1974 s for the same rows, so the machine's own spread between runs is
 as large as the difference, and the second process showed no gain for
 more CPU. The bench runs its decks one after the other, and its
 compression run starts from the end of its own settling run.
+
+Power-up transients stop at a 10 or 20 ns step limit
+----------------------------------------------------
+
+To cut CPU time, the first pass of the two-pass benches was given a 20 ns step
+limit in place of 1 ns. noise77 at tt then stopped at 0.65 us of the supply
+ramp with "timestep too small" in the buffer's npn13G2, and the function bench
+at ss_hot stopped the same way at 0.67 us with a 10 ns limit. ngspice sets its
+smallest step to 1e-11 of the step limit, so a large limit leaves no room to
+cut the step when a device turns on during the ramp. Every power-up transient
+now runs at a 5 ns limit, which ran through the ramp at every corner in the
+runs recorded in ``doc/runs.rst``, at a third of the CPU of the 1 ns limit
+(the transient alone, 16 to 20 s instead of about 45 s at tt).
+
+Operating points from the nodeset cost more than their sweeps
+-------------------------------------------------------------
+
+A profile of sp24 at tt showed 13 s for each operating point solved from the
+nodeset (about 800 Newton iterations on 5442 equations, nearly all of it
+device evaluation) and well under 1 s for an 82-point S-parameter sweep. Each
+sp and noise run solves the point again, so the separate op of the second
+pass was dropped. keepopinfo keeps each run's own point, and that point is
+checked against the transient, which is a stricter check than before, when
+only the separate op was checked. Skipping gmin stepping for source stepping
+(optran 1 0 1) took 526 iterations instead of 824 at tt but the same time,
+so the stepping was left as it was.
+
+Compression window lost part of a step
+--------------------------------------
+
+Compression levels of 20 cycles with the last 12 measured, in place of 40
+with the last 30, halve the p1db bench and the model bench's compression
+run. On the tanh limiter of tests/cases the gain at -40 dBm then read
+20.012 dB, against 19.999 dB with 40 cycles and 19.989 dB from the
+limiter's Fourier series. The paced steps did not fall on the level's
+edges: the first step inside the window began 0.28 of a step after its
+start, so the window held 383 of 384 steps and a fraction of a cycle went
+missing, an error that falls with the window's length. The window now starts
+at the last point before its nominal start and spans whole cycles from
+there. Both lengths then read 19.990 dB, and the limiter test holds every
+level to 0.002 dB of the Fourier series (it held them to 0.01 dB of a
+small-signal 20 dB before). The p1db bench and the model bench use 20
+cycles a level, and ``make p1db-sweep`` keeps 40.

@@ -216,3 +216,96 @@ The first cut's own reading found one more fault.
        power-down and start-up.
      - large bench with its power-down case (row vce_peak), idle bench
        (idle_vce_max_v over all three modes)
+
+Review of the extracted core
+----------------------------
+
+The second cut was measured in a clean-clone CI run, its Touchstone files
+were read by an independent RF library and its model by a second Verilog
+simulator, and abuse cases were run on it. The revision that followed was
+reviewed again with the recorded runs in hand. Findings 23 to 27 belong to
+the noise work over 77 to 81 GHz, which has not been done yet. They stay
+open here with the run that is to cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - On a fresh machine ``bash .ci/run`` stops at the first test, because
+       tests/test_plot_datasheet.py imports matplotlib, which was never
+       installed. The earlier green runs had it installed by hand.
+     - serious
+     - ``requirements.txt`` lists every Python package that a test or tool
+       imports (pytest, numpy, matplotlib, pillow), and .ci/run installs it.
+     - ``bash .ci/run`` on a clean clone with an empty HOME, on a machine
+       without matplotlib or pytest (``doc/runs.rst``, CI run after the CPU
+       cuts)
+   * - 22
+     - The stability sweep of sp24 and sp77 ran by decade from 1 to 110 GHz
+       and ended at 105.9 GHz, so K and delta went unjudged from 105.9 to
+       110 GHz.
+     - moderate
+     - The band sweep of the 77 GHz band runs on to 110 GHz in 250 MHz steps,
+       and tools/twoport.py refuses a stability sweep that does not reach
+       both 1 and 110 GHz.
+     - rows k_24mode, k_77mode, delta_24mode, delta_77mode;
+       tests/test_twoport.py with a decade sweep that ends at 105.9 GHz
+   * - 23
+     - ss_hot, 77 GHz mode: the load node carries 161 fF (85 fF of the 26
+       common-base collectors, 15 fF of their wiring, 54 fF of the buffer's
+       input), the first stage gives about unit voltage gain, the buffer makes
+       36 to 46 percent of the added noise and NF is 9.41 dB.
+     - serious
+     - Open. cascode77 with as many common-base units as input units, stacked
+       cascode pairs in the layout, the buffer drawn, the load centred on the
+       new extracted node with its Q from the noise budget.
+     - to be covered by noise77 at every corner (row nf_77g), its breakdown
+       at ss_hot per attempt (``make noise-record``) and the load probe
+   * - 24
+     - ss_cold, -10 dBm at 24.1 GHz: equal common-base units in cascode24 would
+       leave the input device 0.25 to 0.27 V against 0.3 V.
+     - serious
+     - Open. cascode24 keeps its 2:1 ratio; only cascode77 changes.
+     - to be covered by the large bench at ss_cold (row vce_input_min)
+   * - 25
+     - With the load resistance 1.46 times today's, F-1 at 77 GHz and ss_hot
+       stays near 3.8 even with a noiseless cascode, since the buffer's noise
+       is mostly its base resistance.
+     - serious
+     - Open. The noise work starts from a written budget of F-1 by group and
+       judges each attempt by it.
+     - to be covered by the budget and each attempt's noise77 figures at
+       ss_hot and ff_hot
+   * - 26
+     - A coil between the common-emitter collector and the common-base emitter
+       presents -j37 ohm to the common-base emitter at 79 GHz, raises the
+       cascode's noise share about 2.4 times and resonates near 147 GHz.
+     - moderate
+     - No middle-node coil.
+     - none needed
+   * - 27
+     - Fewer buffer units save little input capacitance, because about 36 fF
+       of it is diffusion capacitance that follows the current, and they raise
+       the base resistance that makes most of the buffer's noise.
+     - moderate
+     - Open. The buffer's size follows the noise budget.
+     - to be covered by the noise77 breakdown at ss_hot
+   * - 28
+     - CI took 32.5 minutes and 194 CPU minutes on 8 cores, which is more than
+       100 minutes on a 2-core machine against the 120 minutes that CI allows.
+       The yield (47 CPU minutes) and model (40) benches took most.
+     - moderate
+     - Power-up transients at a 5 ns step limit instead of 1 or 2 ns, each AC
+       and noise run checked on its own operating point (keepopinfo) with no
+       separate op, shorter function tones and compression levels, the
+       mid-rail decode on a 6.5 us bench of its own, the noise breakdown in
+       ``make noise-record`` only. Every bench prints its CPU seconds, and
+       .ci/run prints its own.
+     - ``bash .ci/run`` with its CPU time printed, the CPU table of each bench
+       and fault in ``doc/runs.rst``

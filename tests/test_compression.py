@@ -50,12 +50,14 @@ def expected_p1db(limit):
 def test_limiter_with_known_compression(tmp_path):
     figures, notes, output = run_case(tmp_path, 0.45)
     assert "Error" not in output
-    # small-signal gain of the limiter is 10, 20 dB from available power into a matched port
-    assert figures["gain_m40_db"] == pytest.approx(20.0, abs=0.01)
-    assert figures["pout_m40_dbm"] == pytest.approx(-20.0, abs=0.01)
+    # small-signal gain of the limiter is 10, 20 dB from available power into a
+    # matched port, of which it has already lost 0.011 dB at -40 dBm
+    assert gain_db(-40, 0.45) == pytest.approx(19.989, abs=0.001)
+    assert figures["gain_m40_db"] == pytest.approx(gain_db(-40, 0.45), abs=0.002)
+    assert figures["pout_m40_dbm"] == pytest.approx(-40 + gain_db(-40, 0.45), abs=0.002)
     for dbm in LEVELS:
         name = f"m{-dbm}"
-        assert figures[f"gain_{name}_db"] == pytest.approx(gain_db(dbm, 0.45), abs=0.01)
+        assert figures[f"gain_{name}_db"] == pytest.approx(gain_db(dbm, 0.45), abs=0.002)
         assert figures[f"pout_{name}_dbm"] == pytest.approx(dbm + figures[f"gain_{name}_db"], abs=1e-3)
     assert -20 < expected_p1db(0.45) < -18
     assert figures["ip1db_dbm"] == pytest.approx(expected_p1db(0.45), abs=0.02)

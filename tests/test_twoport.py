@@ -65,7 +65,7 @@ def notch_pair(frequency):
 
 def test_lc_notch_matches_its_analytic_response(tmp_path):
     found = figures("mode77", run_case("lc_notch", tmp_path))
-    band = band_points(77e9, 81e9, 9)
+    band = band_points(77e9, 81e9, 5)
     expected_s21 = min(twoport.db(notch_pair(f)[1]) for f in band)
     expected_s11 = max(twoport.db(notch_pair(f)[0]) for f in band)
     assert expected_s21 == pytest.approx(-15.56, abs=0.05)
@@ -73,7 +73,8 @@ def test_lc_notch_matches_its_analytic_response(tmp_path):
     assert found["s11_max_db"] == pytest.approx(expected_s11, abs=0.05)
     # the series notch is symmetric, so S22 is S11
     assert found["s22_max_db"] == pytest.approx(expected_s11, abs=0.05)
-    wide = [10 ** (9 + k / 10) for k in range(21)]
+    # every swept point from 1 to 110 GHz counts, the 77 GHz sweep's up to 110 GHz too
+    wide = [10 ** (9 + k / 10) for k in range(21)] + band_points(24e9, 24.25e9, 6) + band_points(77e9, 110e9, 34)
     stability = [twoport.rollett(*notch_pair(f)) for f in wide]
     assert found["k_min"] == pytest.approx(min(k for k, _ in stability), rel=1e-3)
     assert found["delta_max"] == pytest.approx(max(d for _, d in stability), rel=1e-3)
@@ -106,7 +107,7 @@ def write_rows(path, rows):
 
 def synthetic(gains):
     """A wide sweep plus band points, with S31 and S32 at the given linear gains in band order."""
-    wide = [10 ** (9 + k / 10) for k in range(21)]
+    wide = [10 ** (9 + k / 10) for k in range(21)] + [110e9]
     rows = [(f, {"S_3_1": 0.1, "S_3_2": 0.1, "S_1_3": 0.01, "S_2_3": 0.01}) for f in wide if not 76e9 < f < 82e9]
     for frequency, gain in zip(band_points(24e9, 24.25e9, len(gains)), gains):
         rows.append((frequency, {"S_3_1": gain, "S_1_1": 0.1 * gain, "S_1_3": 0.01}))
@@ -211,3 +212,45 @@ def test_empty_file_and_missing_band_fail(tmp_path):
     sparse = tmp_path / "sparse.dat"
     write_rows(sparse, [row for row in synthetic((4.0, 2.0)) if not 23e9 < row[0] < 25e9])
     assert refused("mode24", sparse)
+
+
+# stability sweep range
+def decade_sweep(low, high, per_decade):
+    """Points of ngspice's decade sweep, which stops at the last point at or below high."""
+    points, frequency = [], low
+    while frequency <= high * (1 + 1e-9):
+        points.append(frequency)
+        frequency *= 10 ** (1 / per_decade)
+    return points
+
+
+def with_wide_sweep(points):
+    rows = [(f, {"S_3_1": 0.1, "S_3_2": 0.1, "S_1_3": 0.01, "S_2_3": 0.01}) for f in points]
+    return rows + [row for row in synthetic((4.0, 2.0)) if 23e9 < row[0] < 25e9 or 76e9 < row[0] < 82e9]
+
+
+def test_decade_sweep_short_of_110_ghz_is_refused(tmp_path):
+    points = decade_sweep(1e9, 110e9, 40)
+    assert points[-1] == pytest.approx(105.9e9, rel=1e-3)
+    path = tmp_path / "short_sweep.dat"
+    write_rows(path, with_wide_sweep(points))
+    assert refused("mode24", path)
+    assert refused("mode77", path)
+
+
+def test_sweep_that_starts_above_1_ghz_is_refused(tmp_path):
+    path = tmp_path / "late_sweep.dat"
+    write_rows(path, with_wide_sweep(decade_sweep(1.1e9, 110e9, 40)))
+    assert refused("mode24", path)
+
+
+def test_sweep_with_both_ends_is_judged_at_110_ghz(tmp_path):
+    # K falls below 1 only at the added 110 GHz point
+    rows = with_wide_sweep(decade_sweep(1e9, 110e9, 40))
+    rows.append((110e9, {"S_3_1": 3.0, "S_1_3": 0.3, "S_1_1": 0.5, "S_3_3": 0.5, "S_3_2": 0.1, "S_2_3": 0.01}))
+    path = tmp_path / "full_sweep.dat"
+    write_rows(path, rows)
+    found = figures("mode24", path)
+    expected, _ = twoport.rollett(0.5, 0.3, 3.0, 0.5)
+    assert expected < 1
+    assert found["k_min"] == pytest.approx(expected, rel=1e-4)

@@ -18,6 +18,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import bench_cpu
 import spice_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -206,6 +207,7 @@ def run(folder):
     _, unity_hz, margin = margins(frequencies, ratios)
     print(f"unity_gain_hz = {unity_hz:.5g}")
     print(f"phase_margin_deg = {margin:.4g}")
+    print(f"bench_cpu_s = {bench_cpu.own_seconds():.4g}")
 
 
 def main():

@@ -7,10 +7,11 @@ run: it reads FAIL in the table and the script exits with 1 after printing.
 """
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_run  # noqa: E402
 
 
 class CrossingError(Exception):
@@ -20,26 +21,9 @@ class CrossingError(Exception):
 def read_figures(path, bench, corner):
     """{figure: value} from the line 'BENCH CORNER: name=value, ...' of one log."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CrossingError(f"cannot read {path}: {error.strerror}")
-    prefix = f"{bench} {corner}: "
-    found = [line[len(prefix):] for line in lines if line.startswith(prefix)]
-    if len(found) != 1:
-        raise CrossingError(f"{path}: {len(found)} figure lines for {bench} at {corner}, expected one")
-    figures = {}
-    for pair in found[0].split(", "):
-        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)", pair.strip())
-        if not match:
-            raise CrossingError(f"{path}: run gave no figures: {found[0][:200]}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise CrossingError(f"{path}: {match.group(1)} is not a number: {match.group(2)}")
-        if math.isnan(value):
-            raise CrossingError(f"{path}: {match.group(1)} is nan")
-        figures[match.group(1)] = value
-    return figures
+        return signoff_run.summary_figures(path, bench, corner)
+    except signoff_run.RunError as error:
+        raise CrossingError(str(error))
 
 
 def read_rows(path):

@@ -9,11 +9,12 @@ logs of the model bench (spec/model/CORNER/command.log of a signoff run).
 """
 
 import argparse
-import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_run  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 MODEL_SOURCE = "model against the extracted core"
@@ -64,24 +65,10 @@ def read_rows(config, seen=None):
 def read_values(path, source):
     """[(row, where, value, unit, source)] of one values.csv."""
     try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise TableError(f"{path}: not a values.csv (columns {reader.fieldnames})")
-            records = []
-            for record in reader:
-                try:
-                    value = float(record["value"])
-                except ValueError:
-                    raise TableError(f"{path}: value '{record['value']}' of {record['row']} is not a number")
-                if not math.isfinite(value):
-                    raise TableError(f"{path}: value of {record['row']} is not finite")
-                records.append((record["row"], record["where"], value, record.get("unit", ""), source))
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}")
-    if not records:
-        raise TableError(f"no figures in {path}")
-    return records
+        records = signoff_run.read_values(path)
+    except signoff_run.RunError as error:
+        raise TableError(str(error))
+    return [(record.row, record.where, record.value, record.unit, source) for record in records]
 
 
 def read_pending(path):
@@ -186,21 +173,9 @@ def format_rst(table, run):
 def read_model_log(path):
     """{name: value} of the 'name = value' lines of one model bench log."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}")
-    values = {}
-    for line in lines:
-        name, separator, text = line.partition(" = ")
-        if not separator:
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{path}: '{line.strip()}' has no number")
-        if not math.isfinite(value):
-            raise TableError(f"{path}: {name} is not finite")
-        values[name.strip()] = value
+        values = signoff_run.log_figures(path)
+    except signoff_run.RunError as error:
+        raise TableError(str(error))
     missing = [name for name, _, _ in MODEL_PARAMETERS if name not in values]
     if missing:
         raise TableError(f"{path}: no {', '.join(missing)}")

@@ -16,6 +16,7 @@ import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_run  # noqa: E402
 from touchstone import TouchstoneError, source_of  # noqa: E402
 
 BENCH = "p1db_sweep"
@@ -58,56 +59,14 @@ def read_figures(sim_log, run_log, corner):
     those that signoff printed.
     """
     try:
-        lines = Path(sim_log).read_text().splitlines()
-    except OSError as error:
-        raise SweepError(f"cannot read {sim_log}: {error.strerror}")
-    prefix = f"{BENCH} {corner}: "
-    found = [line[len(prefix):] for line in lines if line.startswith(prefix)]
-    if len(found) != 1:
-        raise SweepError(f"{len(found)} figure lines in {sim_log}, expected one")
-    printed = {}
-    for pair in re.sub(r" and \d+ more$", "", found[0]).split(", "):
-        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)", pair.strip())
-        if not match:
-            raise SweepError(f"run gave no figures: {found[0][:300]}")
-        printed[match.group(1)] = match.group(2)
-
-    try:
-        lines = Path(run_log).read_text().splitlines()
-    except OSError as error:
-        raise SweepError(f"cannot read {run_log}: {error.strerror}")
-    figures = {}
-    for line in lines:
-        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)", line.strip())
-        if not match:
-            continue
-        name = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SweepError(f"{name} is not a number: {match.group(2)}")
-        if not math.isfinite(value):
-            raise SweepError(f"{name} is not finite")
-        if name in figures:
-            raise SweepError(f"{name} printed twice in {run_log}")
-        figures[name] = value
-    for name, text in printed.items():
-        try:
-            agrees = name in figures and math.isclose(float(text), figures[name], rel_tol=1e-4, abs_tol=1e-9)
-        except ValueError:
-            raise SweepError(f"{name} is not a number: {text}")
-        if not agrees:
-            raise SweepError(f"{name} of {run_log} is not the {text} that signoff printed")
+        printed = signoff_run.summary_figures(sim_log, BENCH, corner)
+        figures = signoff_run.log_figures(run_log)
+    except signoff_run.RunError as error:
+        raise SweepError(str(error))
+    for name, value in printed.items():
+        if name not in figures or not math.isclose(value, figures[name], rel_tol=1e-4, abs_tol=1e-9):
+            raise SweepError(f"{name} of {run_log} is not the {value:g} that signoff printed")
     return figures
-
-
-def read_notes(path):
-    """The deck's note lines, which say why a figure is missing."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError:
-        return []
-    return [line[len("note: "):] for line in lines if line.startswith("note: ")]
 
 
 def corner_points(figures, levels):
@@ -143,7 +102,7 @@ def collect(folder, corners, levels):
     results = {}
     for corner in corners:
         run_log = Path(folder) / corner / "spec" / BENCH / corner / "run.log"
-        notes = read_notes(run_log)
+        notes = signoff_run.log_notes(run_log)
         try:
             points, ip1db = corner_points(read_figures(Path(folder) / f"{corner}.log", run_log, corner), levels)
         except SweepError as error:

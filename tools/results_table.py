@@ -2,8 +2,11 @@
 """Results table of DASL from the values.csv files that signoff leaves."""
 
 import argparse
-import csv
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_run  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -13,18 +16,13 @@ def read_values(paths):
     table = {}
     for path in paths:
         try:
-            with open(path, newline="") as handle:
-                reader = csv.DictReader(handle)
-                if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                    raise ValueError(f"{path}: not a values.csv (columns {reader.fieldnames})")
-                for record in reader:
-                    value = float(record["value"])
-                    table.setdefault(record["row"], {})[record["where"]] = (
-                        value, record.get("unit", ""), record.get("netlist", ""))
-        except OSError as error:
-            raise ValueError(f"cannot read {path}: {error.strerror}")
+            records = signoff_run.read_values(path)
+        except signoff_run.RunError as error:
+            raise ValueError(str(error))
+        for record in records:
+            table.setdefault(record.row, {})[record.where] = (record.value, record.unit, record.netlist)
     if not table:
-        raise ValueError("no rows in " + ", ".join(paths))
+        raise ValueError("no values.csv given")
     return table
 
 

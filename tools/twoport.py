@@ -110,10 +110,20 @@ def within(rows, band, least=2):
     return found
 
 
+def wide_sweep(rows):
+    """Points of the stability sweep, which must reach both ends of 1 to 110 GHz."""
+    wide = within(rows, WIDE, least=20)
+    low, high = WIDE
+    if wide[0] > low * (1 + 1e-6) or wide[-1] < high * (1 - 1e-6):
+        raise DataError(f"the sweep spans {wide[0] / 1e9:.4g} to {wide[-1] / 1e9:.4g} GHz, "
+                        f"so K and delta are not judged over {low / 1e9:g} to {high / 1e9:g} GHz")
+    return wide
+
+
 def mode_figures(rows, band_name):
     active = PORTS[band_name]
     band = within(rows, BANDS[band_name])
-    wide = within(rows, WIDE, least=20)
+    wide = wide_sweep(rows)
     figures = {
         "s21_min_db": min(db(element(rows[f], OUTPUT, active, f)) for f in band),
         "s11_max_db": max(db(element(rows[f], active, active, f)) for f in band),

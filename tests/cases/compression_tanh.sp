@@ -1,6 +1,6 @@
 * Known compression for the compression bench: a tanh limiter behind the 77 GHz port
 .param vdd=1.5
-.param reference_dbm=-40 first_dbm=-24 step_db=2 levels=6
+.param reference_dbm=-40 first_dbm=-24 step_db=2 levels=6 cycles=20 window=12
 .param small_gain=10 clip=0.45
 .include @ROOT@/spice/mixer_load.spice
 .include @ROOT@/benches/compression.spice

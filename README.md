@@ -69,21 +69,21 @@ The four planted faults fail their checks: a start-up leg that never releases fa
 
 ## Running it
 
-Everything is built from source by `make`: the xschem netlists of the cells and the GDS of the drawn core (`make layout`, Magic). The project needs `signoff`, the sign-off tool of this workplace, together with ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus Verilog (`iverilog -g2012`, for the model), GNU make and Python 3 with numpy and pytest (matplotlib for the datasheet plots only). Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+Everything is built from source by `make`: the xschem netlists of the cells and the GDS of the drawn core (`make layout`, Magic). The project needs `signoff`, the sign-off tool of this workplace, together with ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus Verilog (`iverilog -g2012`, for the model), GNU make and Python 3 with the packages of `requirements.txt` (pytest, numpy, matplotlib and pillow), which `.ci/run` installs. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
 | `make -j4 results` | netlists the cells, draws the core, runs every bench of `signoff/dasl.toml` once at the typical corner and prints the table of figures (`build/results/table.md`) |
-| `bash .ci/run` | installs what the project uses and runs `make test`: the Python tests, the model's testbench in Icarus, then `signoff run` on `signoff/dasl_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/dasl.toml` (every row of the specification on the whole IP, with the drawn core from its extracted layout), each with its wall time |
+| `bash .ci/run` | installs what the project uses and runs `make test`: the Python tests, the model's testbench in Icarus, then `signoff run` on `signoff/dasl_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/dasl.toml` (every row of the specification on the whole IP, with the drawn core from its extracted layout), each with its wall time, then the CPU table of every bench run and planted fault (`make cpu-table`), and last its own CPU time |
 
 Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 
 | Command | What it does |
 |---|---|
 | `make load-design` | probes the load node at the four corners (bench load_probe) and solves the shared load with `tools/load_design.py` |
-| `make noise-record` | noise77 at ss_hot and the share of each device group in the added noise at 77 and 81 GHz |
+| `make noise-record` | noise77 at ss_hot with its breakdown by device (`record=1`), the two-port NFmin, and the share of each device group in the added noise at 77 and 81 GHz |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings/dasl_crossings.toml`) |
 | `make layout-png` | redraws `doc/img/dasl_core_layout.png` from the GDS |
 | `make p1db-sweep` | the compression bench in 1 dB steps from -30 to -10 dBm at 79 GHz at the four corners, with its table and record in `build/p1db_sweep/` |
