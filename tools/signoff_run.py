@@ -119,3 +119,12 @@ def bench_runs(folder):
                     raise RunError(f"{where}: both run.log and command.log")
                 runs.append((fault, bench.name, where.name, logs[0]))
     return runs
+
+
+def list_table(comment, header, rows):
+    """A reStructuredText list-table under a comment line, for the generated tables of the docs."""
+    lines = [f".. {comment}", "", ".. list-table::", "   :header-rows: 1", ""]
+    for record in [header, *rows]:
+        lines.append(f"   * - {record[0]}")
+        lines.extend(f"     - {cell if cell else ' '}" for cell in record[1:])
+    return "\n".join(lines) + "\n"
