@@ -220,7 +220,7 @@ else
   let missing = 1e30
   let settled = missing
   let early = missing
-  tran 2n 3u 1.8u 5n
+  tran 2n 3u 1.8u 2n
   meas tran settled avg i(vsupply) from=2.9u to=3u > /dev/null
   meas tran early avg i(vsupply) from=1.9u to=2u > /dev/null
   let still = (settled lt missing) * (abs(settled - early) lt (5e-3*abs(settled) + 1e-6))

@@ -16,8 +16,9 @@ xmix rfout 0 mixer_load
 .save @l.xdut.xle77.lcoil[i] @l.xdut.xle24.lcoil[i]
 
 .control
-* Only bias moves here, so the step limit is 5 ns
-tran 2n 6.5u 0 5n
+* Only bias moves here, but the supply ramp needs the 2 ns step limit of the
+* other power-up transients (see sparams.spice)
+tran 2n 6.5u 0 2n
 
 let in24_ua = 1e6 * abs(@l.xdut.xle24.lcoil[i])
 let in77_ua = 1e6 * abs(@l.xdut.xle77.lcoil[i])

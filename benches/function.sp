@@ -45,8 +45,8 @@ rpace24 pace24 0 1k
 vpace77 pace77 0 pulse(0 1 {t77} {pace77} {pace77} {pace77} {4*pace77} {ceil(8*f77*gate77)})
 rpace77 pace77 0 1k
 
-* The bias moves slowly outside the tones, so the step limit is 5 ns, but
-* the band change is paced at 1 ns for its settling time
+* The step limit is 2 ns, as in the other power-up transients (see
+* sparams.spice), and the band change is paced at 1 ns for its settling time
 vpaceband paceband 0 pulse(0 1 {tband} 1n 1n 1n 4n {ceil((t77-tband)/4n)})
 rpaceband paceband 0 1k
 
@@ -67,7 +67,7 @@ let band = @vband[pwl]
 let tband = band[2]
 let tstop = t77 + gate77 + 50p
 
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 2n
 
 let n = length(time)
 let tprev = time[0,n-2]

@@ -29,8 +29,8 @@ xmix rfout 0 mixer_load
 .save @n.xdut.xbias.xms77.nsg13_hv_nmos[ids] @n.xdut.xbias.xms24.nsg13_hv_nmos[ids]
 
 .control
-* Only bias moves here, but at a 5 ns step limit tt stopped with "timestep
-* too small" 3.9 us into power-down, so the limit stays at 2 ns
+* Only bias moves here, but the step limit is 2 ns, as in the other
+* power-up transients (see sparams.spice)
 tran 2n 20u 0 2n
 
 * Figures in the units they are printed in

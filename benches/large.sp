@@ -111,7 +111,7 @@ else
       alterparam powerdown=1
     end
     reset
-    tran 2n 3u 1.8u 5n
+    tran 2n 3u 1.8u 2n
     let missing = 1e30
     let settled = missing
     let early = missing

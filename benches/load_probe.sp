@@ -117,7 +117,7 @@ else
   * First pass: a 5 us transient from a 1 us supply ramp starts both PTAT
   * cores, and the node voltages at its end become the nodeset of the second
   * pass (as in sparams.spice)
-  tran 1n 5u 4.95u 5n
+  tran 1n 5u 4.95u 2n
   let first24 = abs(i(vsup24)[length(i(vsup24)) - 1])
   let first77 = abs(i(vsup77)[length(i(vsup77)) - 1])
   set dasl_first24 = "$&first24"

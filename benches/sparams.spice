@@ -70,9 +70,10 @@ else
   * acts. ngspice's transient operating point, which steps the supply on
   * from an all-zero state, lost the extracted core's shorted dummies at
   * ss_cold (NaN in their self-heating), so it is not used. The step limit
-  * is 5 ns. At 20 ns noise77's first pass stopped at tt with "timestep too
-  * small" in the buffer during the ramp, and 1 ns took three times the CPU.
-  tran 1n 5u 4.95u 5n
+  * is 2 ns. ngspice's least step is 1e-11 of the limit, and at 5 ns and
+  * more some runs stopped with "timestep too small" where an npn13G2 turns
+  * on during the ramp or off in power-down.
+  tran 1n 5u 4.95u 2n
   let first_supply = abs(i(vsupply)[length(i(vsupply)) - 1])
   set dasl_first_supply = "$&first_supply"
   set filetype=ascii

@@ -399,18 +399,25 @@ as large as the difference, and the second process showed no gain for
 more CPU. The bench runs its decks one after the other, and its
 compression run starts from the end of its own settling run.
 
-Power-up transients stop at a 10 or 20 ns step limit
-----------------------------------------------------
+Power-up transients stop at a 5, 10 or 20 ns step limit
+-------------------------------------------------------
 
-To cut CPU time, the first pass of the two-pass benches was given a 20 ns step
-limit in place of 1 ns. noise77 at tt then stopped at 0.65 us of the supply
-ramp with "timestep too small" in the buffer's npn13G2, and the function bench
-at ss_hot stopped the same way at 0.67 us with a 10 ns limit. ngspice sets its
-smallest step to 1e-11 of the step limit, so a large limit leaves no room to
-cut the step when a device turns on during the ramp. Every power-up transient
-now runs at a 5 ns limit, which ran through the ramp at every corner in the
-runs recorded in ``doc/runs.rst``, at a third of the CPU of the 1 ns limit
-(the transient alone, 16 to 20 s instead of about 45 s at tt).
+To cut CPU time, the power-up transients (first passes, settling runs, the
+function, idle and decode benches) were given step limits of 5 to 20 ns in
+place of 1 or 2 ns. They stopped with "timestep too small":
+
+- noise77 at tt with 20 ns, 0.65 us into the supply ramp, in the buffer;
+- function at ss_hot with 10 ns, 0.67 us into the ramp, in a cascode24 unit;
+- idle at tt with 5 ns, 3.9 us into power-down, in the same unit;
+- in the clean-clone CI run with 5 ns, 2 of the 40 yield samples at ss_cold
+  (1.34 us, in a buffer reference unit) and the decode bench at ss_hot under
+  the planted decode fault (0.68 us).
+
+ngspice sets its least step to 1e-11 of the step limit, so a large limit
+leaves no room to cut the step where an npn13G2 turns on during the ramp or
+off in power-down. Every power-up transient now runs at 2 ns, the limit of
+the settling runs that had been robust at every corner and crossing. A 2 ns
+first pass takes about two thirds of the CPU of the former 1 ns one.
 
 Operating points from the nodeset cost more than their sweeps
 -------------------------------------------------------------

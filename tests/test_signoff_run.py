@@ -111,7 +111,11 @@ def test_bench_run_without_log_fails(tmp_path):
     write(tmp_path / "spec" / "sp77" / "tt" / "cells.spice", "")
     with pytest.raises(signoff_run.RunError, match="no run.log or command.log"):
         signoff_run.bench_runs(tmp_path)
-    write(tmp_path / "spec" / "sp77" / "tt" / "run.log", RUN_LOG)
-    write(tmp_path / "spec" / "sp77" / "tt" / "command.log", RUN_LOG)
-    with pytest.raises(signoff_run.RunError, match="both"):
-        signoff_run.bench_runs(tmp_path)
+
+
+def test_command_log_wins_over_the_simulators_run_log(tmp_path):
+    # a command bench such as bias_loop leaves ngspice's run.log beside its command.log
+    write(tmp_path / "spec" / "bias_loop" / "tt" / "run.log", "ngspice output\n")
+    write(tmp_path / "spec" / "bias_loop" / "tt" / "command.log", RUN_LOG)
+    [(fault, bench, where, log)] = signoff_run.bench_runs(tmp_path)
+    assert (fault, bench, where, log.name) == (None, "bias_loop", "tt", "command.log")

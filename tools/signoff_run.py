@@ -112,11 +112,10 @@ def bench_runs(folder):
     for fault, spec in trees:
         for bench in sorted(path for path in spec.glob("*") if path.is_dir()):
             for where in sorted(path for path in bench.glob("*") if path.is_dir()):
-                logs = [where / name for name in LOG_NAMES if (where / name).is_file()]
+                # A command bench may leave its simulator's own run.log beside command.log
+                logs = [where / name for name in LOG_NAMES[::-1] if (where / name).is_file()]
                 if not logs:
                     raise RunError(f"{where}: no run.log or command.log")
-                if len(logs) > 1:
-                    raise RunError(f"{where}: both run.log and command.log")
                 runs.append((fault, bench.name, where.name, logs[0]))
     return runs
 
