@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and again after the first
-cut had been measured at the four corners. The tables keep each fault that
+The plan was reviewed before any circuit work, again after the first cut
+had been measured at the four corners, and again after the extracted core. The tables keep each fault that
 held, with the case that shows it, its severity, what was done and what
 covers it. Figures named in the last column are recorded in
 ``doc/runs.rst``.
@@ -301,11 +301,13 @@ open here with the run that is to cover them.
        100 minutes on a 2-core machine against the 120 minutes that CI allows.
        The yield (47 CPU minutes) and model (40) benches took most.
      - moderate
-     - Power-up transients at a 5 ns step limit instead of 1 or 2 ns, each AC
+     - Partly met. First passes at a 2 ns step limit instead of 1 ns, each AC
        and noise run checked on its own operating point (keepopinfo) with no
-       separate op, shorter function tones and compression levels, the
+       separate op, source stepping after Newton instead of two failing gmin
+       steppings, shorter function tones and compression levels, the
        mid-rail decode on a 6.5 us bench of its own, the noise breakdown in
        ``make noise-record`` only. Every bench prints its CPU seconds, and
-       .ci/run prints its own.
+       .ci/run prints its own. The run still takes more than 90 CPU minutes
+       (``doc/runs.rst``).
      - ``bash .ci/run`` with its CPU time printed, the CPU table of each bench
        and fault in ``doc/runs.rst``

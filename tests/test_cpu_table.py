@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import cpu_table  # noqa: E402
+import signoff_run  # noqa: E402
 
 
 def write_run(folder, bench, where, text, fault=None, name="run.log"):
@@ -84,3 +85,13 @@ def test_folder_without_runs_fails(tmp_path, capsys):
     out = capsys.readouterr()
     assert out.out == "" and "no bench runs" in out.err
     assert cpu_table.main([str(tmp_path / "absent")]) == 2
+
+
+def test_an_infinite_figure_beside_the_cpu_figure_is_no_concern(tmp_path):
+    # the planted start-up fault prints settle_us = inf, which the bench means
+    log = tmp_path / "spec" / "startup" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("settle_us = inf\nbench_cpu_s = 3.5\n")
+    seconds, problems = cpu_table.read_seconds(signoff_run.bench_runs(tmp_path))
+    assert seconds == [(None, "startup", "tt", 3.5)]
+    assert problems == []

@@ -19,7 +19,8 @@ def read_seconds(runs):
     seconds, problems = [], []
     for fault, bench, where, log in runs:
         try:
-            value = signoff_run.log_figures(log).get(FIGURE)
+            # other figures may be infinite on purpose, as the start-up fault's settling time
+            value = signoff_run.log_figures(log, {FIGURE}).get(FIGURE)
         except signoff_run.RunError as error:
             value = None
             problems.append(str(error))

@@ -74,14 +74,16 @@ def summary_figures(path, bench, corner):
     return figures
 
 
-def log_figures(path):
-    """{name: value} of the 'name = value' lines of a bench's run.log or command.log."""
+def log_figures(path, names=None):
+    """{name: value} of the 'name = value' lines of a bench's run.log or command.log, or of the given names only."""
     figures = {}
     for line in read_lines(path):
         match = re.fullmatch(rf"({NAME}) = (\S+)", line.strip())
         if not match:
             continue
         name, text = match.groups()
+        if names is not None and name not in names:
+            continue
         try:
             value = float(text)
         except ValueError:
