@@ -63,7 +63,7 @@ else
   * nodeset of the second pass (see sparams.spice). AC runs straight after
   * the transient operating point read the loop gain at tt as 13 dB instead
   * of 56 dB, so the loop is measured in the second pass only.
-  tran 1n 5u 4.95u 2n
+  tran 1n 3u 2.95u 2n
   let first_supply = abs(i(vsupply)[length(i(vsupply)) - 1])
   set dasl_first_supply = "$&first_supply"
   set filetype=ascii

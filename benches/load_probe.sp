@@ -114,10 +114,10 @@ if $?dasl_second_pass
   ac lin 889 1e9 112e9
   wrdata probe_rf.dat v(load24) v(load77) v(rfouta) v(rfoutb)
 else
-  * First pass: a 5 us transient from a 1 us supply ramp starts both PTAT
+  * First pass: a 3 us transient from a 1 us supply ramp starts both PTAT
   * cores, and the node voltages at its end become the nodeset of the second
   * pass (as in sparams.spice)
-  tran 1n 5u 4.95u 2n
+  tran 1n 3u 2.95u 2n
   let first24 = abs(i(vsup24)[length(i(vsup24)) - 1])
   let first77 = abs(i(vsup77)[length(i(vsup77)) - 1])
   set dasl_first24 = "$&first24"

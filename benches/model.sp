@@ -95,7 +95,7 @@ if $?dasl_stage
   end
 else
   * First pass in the 24 GHz mode, as in sparams.spice
-  tran 1n 5u 4.95u 2n
+  tran 1n 3u 2.95u 2n
   let first_supply = abs(i(vsupply)[length(i(vsupply)) - 1])
   set dasl_first_supply = "$&first_supply"
   set filetype=ascii

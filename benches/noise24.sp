@@ -38,7 +38,7 @@ if $?dasl_second_pass
 else
   * First pass: a transient operating point, whose node voltages become the
   * nodeset of the second pass (see sparams.spice)
-  tran 1n 5u 4.95u 2n
+  tran 1n 3u 2.95u 2n
   let first_supply = abs(i(vsupply)[length(i(vsupply)) - 1])
   set dasl_first_supply = "$&first_supply"
   set filetype=ascii

@@ -62,7 +62,7 @@ else
   * First pass: the whole IP has no DC solution from a zero start, and the
   * small-signal state left by a transient operating point is not to be
   * trusted (it moved S21 by up to 2.5 dB with the transient's step). So a
-  * 5 us transient powers the IP up, and its node voltages at the end become
+  * 3 us transient powers the IP up, and its node voltages at the end become
   * the nodeset of this deck, from which the second pass solves the DC
   * operating point. The transient starts from ngspice's operating point at
   * the supply's DC value, whatever state that is, and the supply then falls
@@ -72,8 +72,10 @@ else
   * ss_cold (NaN in their self-heating), so it is not used. The step limit
   * is 2 ns. ngspice's least step is 1e-11 of the limit, and at 5 ns and
   * more some runs stopped with "timestep too small" where an npn13G2 turns
-  * on during the ramp or off in power-down.
-  tran 1n 5u 4.95u 2n
+  * on during the ramp or off in power-down. 3 us is enough, since the large
+  * bench finds the supply current still within 0.5 percent from 2 to 3 us
+  * in every mode and at every corner.
+  tran 1n 3u 2.95u 2n
   let first_supply = abs(i(vsupply)[length(i(vsupply)) - 1])
   set dasl_first_supply = "$&first_supply"
   set filetype=ascii
