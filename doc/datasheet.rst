@@ -8,9 +8,9 @@ automotive FMCW radar on IHP SG13G2. It amplifies 24.00 to 24.25 GHz from
 125 C and needs 10 uA of bias current at ``ibias``. Nothing is trimmed.
 
 Every figure on this page comes from the ``bash .ci/run`` of 2026-12-23
-05:14 to 05:54 UTC on a clean clone of commit "Model bench runs its decks
-one after the other again, since a second process per bench slowed the
-whole sign-off", with an empty HOME, unless it names another run. The drawn
+18:05 to 18:26 UTC on a clean clone of commit "First passes of 3 us, which
+the large bench's settling check shows enough at every corner", with an
+empty HOME, unless it names another run. The drawn
 core (cascode24, cascode77 and bias_switch) is simulated there from its
 extracted layout, with capacitance only, and every other cell from its
 schematic (xschem netlists, estimated wire loads, lumped coils of Q 15).
@@ -99,7 +99,7 @@ resistor and the bias decoupling. In the function bench the 77 GHz input
 base settles to within 2 percent 53.9 ns after band_sel rises at tt
 (73.3 ns at ss_cold, 50.2 ns at ss_hot, 40.0 ns at ff_hot). The time
 constants of the model below come from the input device's current, which
-follows the base with some delay (tau_band 12.7 to 21.4 ns, tau_pd 115 to
+follows the base with some delay (tau_band 12.6 to 21.1 ns, tau_pd 115 to
 203 ns over the corners). Both pins have about 0.3 V of
 hysteresis at tt, and a level held between the thresholds keeps the last
 mode (row decode_midrail).
@@ -154,7 +154,7 @@ whole amplifier's NFmin is within 0.1 dB of its noise figure at both
 corners, so no input match reaches 7 dB there, and the breakdown by device
 in ``doc/runs.rst`` puts most of the added noise in the input cascode and
 the buffer. The stretch row ip1db_79g misses -20 dBm at ff_hot
-(-22.63 dBm), where the gain is highest. The supply power at ff_hot, a
+(-22.72 dBm), where the gain is highest. The supply power at ff_hot, a
 corner at which the specification sets no power limit, is 21.2 mW in the
 24 GHz mode and 24.8 mW in the 77 GHz mode (idle bench), and 12.9 uA flow in
 power-down at tt. Of the 40 mismatch samples at ss_cold, the least S21 over

@@ -1,11 +1,196 @@
 Recorded runs
 =============
 
-These runs answer the findings of both design reviews. The second cut is
+These runs answer the findings of the design reviews. The second cut is
 simulated with the drawn core (cascode24, cascode77 and bias_switch) from
 its extracted layout, with capacitance only, and with every other block
 from its schematic (leaf cells netlisted from xschem, estimated wire loads,
 lumped coils). Figures of the SystemVerilog model say so.
+
+CPU of the sign-off and the stability sweep to 110 GHz
+------------------------------------------------------
+
+The figures of this part come from ``bash .ci/run`` on a clean clone of
+commit "First passes of 3 us, which the large bench's settling check shows
+enough at every corner" (2026-12-23, 18:05 to 18:26 UTC), with an empty HOME,
+on 8 cores, after matplotlib, pillow and pytest had been removed from the
+machine. .ci/run installed them from ``requirements.txt``, the 214 tests
+passed, ``signoff run signoff/dasl_core.toml`` ended in SIGNOFF PASS (25 s)
+and ``signoff run signoff/dasl.toml`` in SIGNOFF OPEN (1115 s) with only
+nf_77g open, which is pending, and the three planted circuit faults caught.
+The whole run took 1222 s of wall time and printed 126.7 CPU minutes, against
+194 CPU minutes and 32.5 minutes of wall time before. That is still over the
+90 CPU minutes that CI is held to, so on a 2-core machine the run would take
+at least 64 minutes.
+
+What was cut:
+
+- Every AC and noise run solves the operating point again, about 13 s at tt
+  and up to a minute at ff_hot. The separate op of each second pass was
+  dropped, each run's own point is kept by keepopinfo and checked, and source
+  stepping follows Newton in place of the two gmin steppings that fail at
+  ss_hot and ff_hot.
+- First passes run 3 us at a 2 ns step limit instead of 5 us at 1 ns, and the
+  settling runs of the large and p1db benches at 2 ns. Larger limits stopped
+  some runs (``doc/design_failures.rst``).
+- The function bench's tones last 1 ns at 24.1 GHz and 0.5 ns at 79 GHz
+  instead of 2 ns each, measured over their second halves. modes_working is 2
+  at every corner, as before.
+- The compression levels of the p1db bench and of the model bench's
+  compression run last 20 cycles, of which 12 are measured, instead of 40
+  and 30, after the window was mended (``doc/design_failures.rst``).
+- decode_midrail has its own bench, decode (6.5 us), which the planted decode
+  fault reruns in place of the 22 us idle bench. The idle bench lost its
+  mid-rail window and runs 20 us.
+- The noise breakdown and the two-port NFmin of noise77 run only in ``make
+  noise-record`` (``record=1``).
+
+Every figure of the README's table is within 0.05 dB, or 1 percent, of the
+CI run before these changes, except the stretch row ip1db_79g, whose
+compression window changed: -19.66, -18.80, -15.78 and -22.72 dBm at tt,
+ss_cold, ss_hot and ff_hot, against -19.72, -18.87, -15.81 and -22.63 dBm.
+The least S21 over 77 to 81 GHz of the 40 yield samples is 13.19 dB, as
+before. Of the model's parameters, tau_band is 0.4 to 1.5 percent lower
+(15.89 ns at tt against 16.13 ns) since its settling run steps at 2 ns
+instead of 1 ns, and the others moved by less than 0.1 percent.
+
+The stability sweep now reaches 110 GHz (finding 22): the 77 GHz band sweep
+of sp24 and sp77 runs on from 77 to 110 GHz in 250 MHz steps, and
+``tools/twoport.py`` refuses a sweep that does not reach both 1 and 110 GHz.
+K and delta are unchanged to the printed digits (k_min 11.52 to 27.76 in the
+77 GHz mode and 17.26 to 46.96 in the 24 GHz mode, delta_max at most
+0.9804), so their worst points lie below 105.9 GHz.
+
+The CPU seconds below are the figure bench_cpu_s that every bench prints
+(``tools/bench_cpu.py`` reads its ngspice process, the command benches their
+own use), summed by ``make cpu-table``. Each cell is one run, except the
+yield's 40 samples. idle runs at each corner at 125 C for off_path_ic, and
+at tt and ff_hot for the power and breakdown rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CPU s)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Total
+   * - large
+     - 356
+     - 331
+     - 309
+     - 438
+     - 1434
+   * - yield (40 samples)
+     -
+     - 1364
+     -
+     -
+     - 1364
+   * - model
+     - 256
+     - 194
+     - 226
+     - 381
+     - 1057
+   * - function
+     - 170
+     - 172
+     - 170
+     - 187
+     - 699
+   * - idle
+     - 114 and 109 at 125 C
+     - 111 at 125 C
+     - 110
+     - 132 and 121
+     - 697
+   * - p1db
+     - 139
+     - 145
+     - 125
+     - 183
+     - 592
+   * - sp24
+     - 69
+     - 34
+     - 58
+     - 64
+     - 225
+   * - decode
+     - 53
+     - 53
+     - 56
+     - 52
+     - 213
+   * - sp77
+     - 70
+     - 30
+     - 47
+     - 65
+     - 212
+   * - bias_loop
+     - 53
+     - 29
+     - 42
+     - 47
+     - 171
+   * - noise77
+     - 40
+     - 28
+     - 32
+     - 36
+     - 136
+   * - noise24
+     - 37
+     - 29
+     - 33
+     - 36
+     - 135
+   * - startup
+     - 4
+     - 5
+     - 4
+     - 3
+     - 16
+   * - fault load_c1_short (sp77)
+     - 69
+     - 36
+     - 50
+     - 74
+     - 229
+   * - fault decode_nor24_from_pin (decode)
+     - 54
+     - 55
+     - 48
+     - 47
+     - 203
+   * - fault startup_leg_stuck (startup)
+     - 4
+     - 4
+     - 3
+     - 3
+     - 13
+   * - core_load (drawn core alone)
+     -
+     -
+     -
+     -
+     - 35
+
+The benches add up to 7432 s (123.9 minutes); the tests, netlists, layout,
+DRC, LVS and extraction make up the rest of the 126.7 minutes. The large
+bench (three settling runs at 2 ns and 8280 paced tone steps a corner), the
+yield (34 s a sample, most of it the first pass) and the model bench are
+where the next cuts must come from. The run that is generated row by row is
+``doc/cpu_table.rst``.
+
+Two earlier clean-clone runs on the way: with the power-up transients at a
+5 ns step limit, 2 of the 40 yield samples and the decode fault run at
+ss_hot stopped with "timestep too small" (SIGNOFF FAIL, 94.5 CPU minutes).
+With 2 ns and 5 us first passes, the run was green in 1218 s and printed
+127.0 CPU minutes, so the shorter first passes saved little.
 
 Second cut: the extracted core
 ------------------------------

@@ -30,7 +30,7 @@ DASL is a dual-band low-noise amplifier IP for an automotive FMCW radar receiver
 
 ## Results
 
-Every figure below comes from the `bash .ci/run` of 2026-12-23 05:14 to 05:54 UTC on a clean clone of commit "Model bench runs its decks one after the other again, since a second process per bench slowed the whole sign-off", with an empty HOME. The drawn core (cascode24, cascode77, bias_switch) is simulated from its extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the row core_load_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g failing, which is on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
+Every figure below comes from the `bash .ci/run` of 2026-12-23 18:05 to 18:26 UTC on a clean clone of commit "First passes of 3 us, which the large bench's settling check shows enough at every corner", with an empty HOME, on a machine without matplotlib, pillow or pytest, which .ci/run installed. The drawn core (cascode24, cascode77, bias_switch) is simulated from its extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the row core_load_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g failing, which is on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,10 +62,10 @@ Every figure below comes from the `bash .ci/run` of 2026-12-23 05:14 to 05:54 UT
 | ptat_loop | ≥ 45 | 73.2 | 75.1 | 75.2 | 71.6 | deg | met |
 | decode_midrail (own) | = 1 | 1 | 1 | 1 | 1 |  | met |
 | model_gain_77g (model) | ≤ 1 | 0.003 | 0.004 | 0.008 | 0.005 | dB | met |
-| ip1db_79g | ≥ -20 (stretch) | -19.72 | -18.87 | -15.81 | -22.63 | dBm | missed at ff_hot, stretch |
+| ip1db_79g | ≥ -20 (stretch) | -19.66 | -18.80 | -15.78 | -22.72 | dBm | missed at ff_hot, stretch |
 | core_load_cap (own, core alone) | ≤ 101.4 | 89.4 | 95.3 | 100.5 | 84.4 | fF | met |
 
-The four planted faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, and C1 of the shared load drawn 9.45 um long instead of 19.45 um fails s21_77g at every corner. The least S21 over 77 to 81 GHz of the 40 mismatch samples at ss_cold is 13.19 dB. The signoff run of the whole IP took 2322 s of wall time on 8 cores (1974 s for the rows and 347 s for the planted faults), and the whole of `.ci/run` 2408 s, over the 30 minutes that CI aims at; the model bench alone takes 7.6 to 13.2 CPU minutes a corner. An earlier CI run of the same benches gave the same figures in 2085 s, so the machine's spread between runs is about 15 percent. The runs behind these figures, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
+The four planted faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, and C1 of the shared load drawn 9.45 um long instead of 19.45 um fails s21_77g at every corner. The least S21 over 77 to 81 GHz of the 40 mismatch samples at ss_cold is 13.19 dB. The signoff run of the whole IP took 1115 s of wall time on 8 cores and the whole of `.ci/run` 1222 s, which printed 126.7 CPU minutes: under the 30 minutes that CI aims at on 8 cores, but over the 90 CPU minutes that CI is held to, so a 2-core machine needs at least 64 minutes. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. The runs behind these figures, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
 
 ## Running it
 
@@ -101,7 +101,7 @@ Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 | spice/ | hand-written levels above them (dasl_core, dasl), the coil model and the mixer input model |
 | benches/ | ngspice decks of every row of the specification, the load probe, the PTAT loop gain, and the crossing corners |
 | model/ | the real-number SystemVerilog model, its self-checking testbench and the tone sweep that the model bench runs |
-| tools/ | the two-port check, the load design, the PTAT loop gain, the model bench, the second pass of the AC benches, the noise breakdown, the compression table, the Touchstone writer, the layout picture, the results, crossing and datasheet tables and the datasheet plots |
+| tools/ | the two-port check, the reader of a sign-off run folder, the bench CPU figure and table, the load design, the PTAT loop gain, the model bench, the second pass of the AC benches, the noise breakdown, the compression table, the Touchstone writer, the layout picture, the results, crossing and datasheet tables and the datasheet plots |
 | signoff/ | the sign-off configurations of the whole IP and of the drawn core, the copy of the locked limits and the pending list |
 | tests/ | Python tests, their cases, and planted faults |
 | doc/ | datasheet, design review, design failures and recorded runs |
