@@ -183,8 +183,9 @@ The benches add up to 7432 s (123.9 minutes); the tests, netlists, layout,
 DRC, LVS and extraction make up the rest of the 126.7 minutes. The large
 bench (three settling runs at 2 ns and 8280 paced tone steps a corner), the
 yield (34 s a sample, most of it the first pass) and the model bench are
-where the next cuts must come from. The run that is generated row by row is
-``doc/cpu_table.rst``.
+where the next cuts must come from. The same run, row by row, is
+``doc/cpu_table.rst``, written in the run's clone by ``python3
+tools/cpu_table.py --rst build/signoff/dasl_core build/signoff/dasl``.
 
 Two earlier clean-clone runs on the way: with the power-up transients at a
 5 ns step limit, 2 of the 40 yield samples and the decode fault run at
