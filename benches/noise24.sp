@@ -13,7 +13,7 @@ if $?dasl_second_pass
 
   * Second pass: the DC operating point from the nodeset of the first pass,
   * solved and refused as in sparams.spice. keepopinfo keeps the point of
-  * the noise run, two plots behind its spectrum.
+  * the noise run, one plot behind its spectrum.
   option keepopinfo
   noise v(rfout) vsrc lin 11 24e9 24.25e9
   setplot previous
