@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
-BENCHES := sp24 sp77 noise24 noise77 idle decode large yield function startup p1db
+BENCHES := sp24 sp77 noise24 noise77 idle decode large yield function startup p1db bias_loop model
 
 .PHONY: all netlists test pytest signoff cpu-table results datasheet-plots datasheet-tables clean layout layout-png crossings noise-record load-design
 
@@ -76,13 +76,14 @@ cpu-table:
 	@mkdir -p build
 	python3 tools/cpu_table.py $(SIGNOFF_CONFIGS:%=build/signoff/%) | tee build/cpu_table.md
 
-# Every bench once at the typical corner, then the table of their figures
+# Every bench once at the typical corner, then the table of their figures,
+# each with what its runs simulated: the drawn core from its extracted layout
 RESULTS := $(BENCHES:%=build/results/%/spec/values.csv)
 
 results: $(RESULTS)
 	@python3 tools/results_table.py $(RESULTS) | tee build/results/table.md
 
-build/results/%/spec/values.csv: netlists
+build/results/%/spec/values.csv: netlists layout
 	@rm -rf build/results/$*
 	@mkdir -p build/results
 	-signoff sim signoff/dasl.toml $* --corner tt --out build/results/$* > build/results/$*.log 2>&1
@@ -144,8 +145,9 @@ P1DB_SWEEP_TABLE ?= build/p1db_sweep/table.csv
 datasheet-plots:
 	python3 tools/plot_datasheet.py $(SIGNOFF_RUN) --sweep $(P1DB_SWEEP_TABLE) --out doc/img
 
-# The datasheet's tables of figures and model parameters from the last
-# signoff run of both configurations; RUN_NAME names that run in their header
+# The datasheet's tables of figures, model parameters and out-of-band gain
+# from the last signoff run of both configurations; RUN_NAME names that run
+# in their header
 SIGNOFF_ROOT ?= build/signoff
 RUN_NAME ?= the last signoff run in $(SIGNOFF_ROOT)
 
@@ -156,8 +158,10 @@ datasheet-tables:
 	  --config signoff/dasl.toml --config signoff/dasl_core.toml --pending signoff/pending \
 	  --run '$(RUN_NAME)' > build/datasheet_results.rst
 	python3 tools/datasheet_table.py --model $(SIGNOFF_ROOT)/dasl --run '$(RUN_NAME)' > build/datasheet_model.rst
+	python3 tools/datasheet_table.py --out-of-band $(SIGNOFF_ROOT)/dasl --run '$(RUN_NAME)' > build/datasheet_out_of_band.rst
 	mv build/datasheet_results.rst doc/datasheet_results.rst
 	mv build/datasheet_model.rst doc/datasheet_model.rst
+	mv build/datasheet_out_of_band.rst doc/datasheet_out_of_band.rst
 
 clean:
 	rm -rf build

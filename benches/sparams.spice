@@ -22,7 +22,8 @@ if $?dasl_second_pass
   * if its supply current differs from the transient's by more than 1
   * percent, or if the PTAT core is not running. The last sweep runs on to
   * 110 GHz, which a decade sweep from 1 GHz steps over (its last point is
-  * 105.9 GHz).
+  * 105.9 GHz). The 24 GHz band sweep spans 20 to 30 GHz in 25 MHz steps,
+  * so that it also gives the lower pole's peak in the 77 GHz mode.
   optran 1 0 1 100n 10u 0
   option keepopinfo
 
@@ -39,12 +40,12 @@ if $?dasl_second_pass
   wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
   set appendwrite
 
-  sp lin 11 24e9 24.25e9
+  sp lin 401 20e9 30e9
   setplot previous
   let first_supply_ma = $dasl_first_supply * 1e3
   let second_supply_ma = abs(i(vsupply)) * 1e3
   if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(xdut.pbias) < 0.3
-    echo "Error: operating point of the 24 GHz band sweep is not the transient's"
+    echo "Error: operating point of the 20 to 30 GHz sweep is not the transient's"
   end
   setplot next
   wrdata sp.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3

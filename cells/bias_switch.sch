@@ -12,12 +12,12 @@ C {iopin.sym} -300 -320 0 0 {name=p5 lab=pbias}
 C {iopin.sym} -300 -280 0 0 {name=p6 lab=vcc}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=gnd}
 T {reference current source} 0 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=Mmirror model=sg13_hv_pmos spiceprefix=X w=1000u l=1u ng=200 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=Mmirror model=sg13_hv_pmos spiceprefix=X w=1000u l=1u ng=25 m=1}
 C {lab_pin.sym} 20 130 0 1 {name=l8 lab=vcc}
 C {lab_pin.sym} -20 160 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 20 190 0 1 {name=l10 lab=bias}
 C {lab_pin.sym} 20 160 0 1 {name=l11 lab=vcc}
-T {50 units of 20 uA give 1 mA, one device so that its mismatch scales with area} 60 150 0 0 0.2 0.2 {}
+T {50 units of 20 uA give 1 mA, one device so that its mismatch scales with area, drawn in 40 um fingers} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 160 0 0 {name=Cbias model=cap_cmim spiceprefix=X w=30e-6 l=30e-6 m=1}
 C {lab_pin.sym} 420 130 0 1 {name=l12 lab=bias}
 C {lab_pin.sym} 420 190 0 1 {name=l13 lab=gnd}
@@ -30,19 +30,19 @@ C {lab_pin.sym} -20 320 0 0 {name=l15 lab=pgate}
 C {lab_pin.sym} 20 350 0 1 {name=l16 lab=sense}
 C {lab_pin.sym} 20 320 0 1 {name=l17 lab=vcc}
 T {2 units of the pbias unit, 40 uA, so that little charge is taken from pbias} 60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 320 0 0 {name=Msense model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 320 0 0 {name=Msense model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=2 m=1}
 C {lab_pin.sym} 440 290 0 1 {name=l18 lab=sense}
 C {lab_pin.sym} 400 320 0 0 {name=l19 lab=sense}
 C {lab_pin.sym} 440 350 0 1 {name=l20 lab=gnd}
 C {lab_pin.sym} 440 320 0 1 {name=l21 lab=gnd}
 T {diode at the density of Msink} 480 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 320 0 0 {name=Msink model=sg13_hv_nmos spiceprefix=X w=240u l=1u ng=24 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 320 0 0 {name=Msink model=sg13_hv_nmos spiceprefix=X w=240u l=1u ng=6 m=1}
 C {lab_pin.sym} 860 290 0 1 {name=l22 lab=gate}
 C {lab_pin.sym} 820 320 0 0 {name=l23 lab=sense}
 C {lab_pin.sym} 860 350 0 1 {name=l24 lab=gnd}
 C {lab_pin.sym} 860 320 0 1 {name=l25 lab=gnd}
 T {three times Msense, 120 uA, W/L 240/1 keeps it saturated at 0.36 V at ss_cold} 900 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 320 0 0 {name=Mdiode model=sg13_hv_pmos spiceprefix=X w=120u l=1u ng=24 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 320 0 0 {name=Mdiode model=sg13_hv_pmos spiceprefix=X w=120u l=1u ng=3 m=1}
 C {lab_pin.sym} 1280 290 0 1 {name=l26 lab=vcc}
 C {lab_pin.sym} 1240 320 0 0 {name=l27 lab=gate}
 C {lab_pin.sym} 1280 350 0 1 {name=l28 lab=gate}

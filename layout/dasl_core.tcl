@@ -199,13 +199,17 @@ proc cascode {name} {
 
 # ---- bias_switch: MOS rows in one column; S/D bars (Metal2) run left to Metal3 net
 # tracks, gates right to theirs; Metal4 joins a net's two tracks.
-# name type w(finger) l nf S D G; Mmirror (w=1000u ng=200) is drawn as four nf=50 parts
+# name type w(finger) l nf S D G. Every finger is a device of its own in the
+# extracted netlist, and 200 fingers of 5 um made the two switches most of
+# the whole IP's equations and CPU, so the mirror pairs are drawn in wide
+# fingers of 40 um. A pmos row that tall needs well ties at its sides too,
+# so that no part of it is over 20 um from one (LU.a). Msample keeps the
+# 5 um finger of the PTAT cell's pmos that it copies.
 set mos {
-    Mmirror   p 5 1 50 vcc bias gate   Mmirror_2 p 5 1 50 vcc bias gate
-    Mmirror_3 p 5 1 50 vcc bias gate   Mmirror_4 p 5 1 50 vcc bias gate
-    Mdiode    p 5 1 24 vcc gate gate   Msample   p 5 1 8  vcc sense pgate
+    Mmirror   p 40 1 25 vcc bias gate
+    Mdiode    p 40 1 3  vcc gate gate   Msample   p 5 1 8  vcc sense pgate
     Mpullup1  p 2 0.4 1 vcc pgate en   Mpullup2  p 4 0.4 1 vcc gate en
-    Msense    n 10 1 8 gnd sense sense Msink     n 10 1 24 gnd gate sense
+    Msense    n 40 1 2 gnd sense sense Msink     n 40 1 6 gnd gate sense
     Mpass     n 4 0.45 1 pbias pgate en
     Mpulldown n 1 0.45 1 gnd sense en_b
     Mhold     n 3 0.45 4 gnd in en_b
@@ -231,7 +235,7 @@ proc bias_switch {} {
     foreach {name type w l nf s d g} $mos {
         if {$prev eq "p" && $type eq "n"} {      ;# well ties between the P and N rows
             set ytap [expr {$y - 2.0}]
-            rect nwell [expr {-$XM-1.5}] [expr {$ytap-1.2}] [expr {$XM+1.5}] $top
+            rect nwell [expr {-$XM-2.6}] [expr {$ytap-1.2}] [expr {$XM+1.5}] $top
             rect nsc [expr {-$XM}] [expr {$ytap-0.5}] [expr {$XM}] [expr {$ytap+0.5}]
             via [expr {-$XM+0.3}] $ytap via1 0.5
             rect m2 $tl(vcc) [expr {$ytap-0.3}] [expr {-$XM+0.55}] [expr {$ytap+0.3}]
@@ -245,6 +249,7 @@ proc bias_switch {} {
         }
         if {$type eq "p"} {                     ;# an n-well tie above each P row (LU.a)
             set ytap [expr {$y - 0.9}]
+            set rowtap $ytap
             rect nsc [expr {-$XM}] [expr {$ytap-0.5}] [expr {$XM}] [expr {$ytap+0.5}]
             via [expr {-$XM+0.3}] $ytap via1 0.5
             rect m2 $tl(vcc) [expr {$ytap-0.3}] [expr {-$XM+0.55}] [expr {$ytap+0.3}]
@@ -263,6 +268,19 @@ proc bias_switch {} {
             } else { rect m2 [expr {$xk-0.1}] [expr {$yc-$h-0.75}] [expr {$xk+0.1}] $yc }
         }
         set ys [expr {$yc+$h+0.75}]; set yd [expr {$yc-$h-0.75}]; set xe [expr {$x0+$X}]
+        if {$type eq "p" && $w > 20} {          ;# side ties, joined to the tie above on Metal1
+            # Metal1 abuts the contacts, since Metal1 painted over one cuts it back
+            # A strip 0.34 n - 0.02 long, since Magic packs its contact cuts at a
+            # 0.34 pitch with less than the 0.07 enclosure of Cnt.c at the ends
+            set cuts [expr {int(($rowtap - 1.1 - ($yc - $h - 0.2) + 0.02) / 0.34)}]
+            set ybottom [expr {$rowtap - 1.1 - (0.34*$cuts - 0.02)}]
+            foreach {xa xb} [list [expr {-$XM-2.2}] [expr {-$XM-1.4}] [expr {$xe+1.6}] [expr {$xe+2.4}]] {
+                rect nsc $xa $ybottom $xb [expr {$rowtap-1.1}]
+            }
+            rect m1 [expr {-$XM-2.2}] [expr {$rowtap-1.1}] [expr {-$XM-1.4}] [expr {$rowtap+0.3}]
+            rect m1 [expr {-$XM-1.4}] [expr {$rowtap-0.3}] [expr {-$XM}] [expr {$rowtap+0.3}]
+            rect m1 [expr {$xe+1.6}] [expr {$rowtap-1.1}] [expr {$xe+2.4}] [expr {$rowtap-0.5}]
+        }
         rect m2 $tl($s) [expr {$ys-0.3}] [expr {$xe+0.1}] [expr {$ys+0.3}]
         rect m2 $tl($d) [expr {$yd-0.3}] [expr {$xe+0.1}] [expr {$yd+0.3}]
         tap L $s $ys

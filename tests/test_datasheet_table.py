@@ -156,3 +156,42 @@ max = -7
     records = datasheet_table.read_values(write(tmp_path, "values.csv", HEADER + "match,tt,-9,dB,s\ngain,tt,9,dB,s\n"), "x")
     names = [line[0] for line in datasheet_table.build(rows, records, set())]
     assert names == ["gain", "match (own)"]
+
+
+def out_of_band_run(tmp_path, values):
+    """A run folder with the post.log of sp24 and sp77 at every corner; values[corner] scales the figures."""
+    for corner in datasheet_table.CORNERS:
+        scale = values[corner]
+        folder = tmp_path / "spec" / "sp77" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"s21_min_db = 16.5\nout_gain_24g_db = {20 * scale}\n"
+                                         f"out_peak_20_30g_db = {21 * scale}\nout_peak_20_30g_ghz = {25 + scale}\n")
+        folder = tmp_path / "spec" / "sp24" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"s21_min_db = 21.7\nout_gain_77g_db = {-10 * scale}\n")
+    return tmp_path
+
+
+def test_out_of_band_gain_by_corner(tmp_path):
+    run = out_of_band_run(tmp_path, {"tt": 1, "ss_cold": 2, "ss_hot": 3, "ff_hot": 4})
+    table = datasheet_table.out_of_band_table(run)
+    assert [line[0] for line in table] == [about for _, _, about, _ in datasheet_table.OUT_OF_BAND]
+    assert table[0][1:] == ["20", "40", "60", "80", "dB"]
+    assert table[1][1:5] == ["21", "42", "63", "84"]
+    assert table[2][1:5] == ["26", "27", "28", "29"]
+    # the 24 GHz mode's figure comes from sp24, not sp77
+    assert table[3][1:] == ["-10", "-20", "-30", "-40", "dB"]
+    text = datasheet_table.format_out_of_band_rst(table, "the test run")
+    assert "--out-of-band from the test run" in text
+
+
+def test_out_of_band_gain_missing_fails(tmp_path):
+    run = out_of_band_run(tmp_path, {corner: 1 for corner in datasheet_table.CORNERS})
+    post = run / "spec" / "sp77" / "ss_hot" / "post.log"
+    post.write_text(post.read_text().replace("out_peak_20_30g_db", "out_peak_db"))
+    with pytest.raises(datasheet_table.TableError, match="no out_peak_20_30g_db"):
+        datasheet_table.out_of_band_table(run)
+    (run / "spec" / "sp24" / "ff_hot" / "post.log").unlink()
+    post.write_text(post.read_text().replace("out_peak_db", "out_peak_20_30g_db"))
+    with pytest.raises(datasheet_table.TableError, match="cannot read"):
+        datasheet_table.out_of_band_table(run)

@@ -74,7 +74,7 @@ def test_lc_notch_matches_its_analytic_response(tmp_path):
     # the series notch is symmetric, so S22 is S11
     assert found["s22_max_db"] == pytest.approx(expected_s11, abs=0.05)
     # every swept point from 1 to 110 GHz counts, the 77 GHz sweep's up to 110 GHz too
-    wide = [10 ** (9 + k / 10) for k in range(21)] + band_points(24e9, 24.25e9, 6) + band_points(77e9, 110e9, 34)
+    wide = [10 ** (9 + k / 10) for k in range(21)] + band_points(20e9, 30e9, 401) + band_points(77e9, 110e9, 34)
     stability = [twoport.rollett(*notch_pair(f)) for f in wide]
     assert found["k_min"] == pytest.approx(min(k for k, _ in stability), rel=1e-3)
     assert found["delta_max"] == pytest.approx(max(d for _, d in stability), rel=1e-3)
@@ -105,9 +105,15 @@ def write_rows(path, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
+def lower_pole_points():
+    """20 points over 20 to 30 GHz that miss the 24 GHz band."""
+    return band_points(20e9, 23.5e9, 8) + band_points(25e9, 30e9, 12)
+
+
 def synthetic(gains):
     """A wide sweep plus band points, with S31 and S32 at the given linear gains in band order."""
     wide = [10 ** (9 + k / 10) for k in range(21)] + [110e9]
+    wide = [f for f in wide if not 20e9 <= f <= 30e9] + lower_pole_points()
     rows = [(f, {"S_3_1": 0.1, "S_3_2": 0.1, "S_1_3": 0.01, "S_2_3": 0.01}) for f in wide if not 76e9 < f < 82e9]
     for frequency, gain in zip(band_points(24e9, 24.25e9, len(gains)), gains):
         rows.append((frequency, {"S_3_1": gain, "S_1_1": 0.1 * gain, "S_1_3": 0.01}))
@@ -125,6 +131,35 @@ def test_worst_case_is_picked_in_either_order(tmp_path, gains):
         assert found["s21_min_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-4)
         assert found["s11_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
     assert mode77["off_gain_77g_db"] == pytest.approx(20 * math.log10(0.04), abs=1e-4)
+
+
+# out-of-band gain of the active path
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_out_of_band_gain_of_each_mode(tmp_path, peak_first):
+    rows = []
+    for frequency, values in synthetic((4.0, 2.0)):
+        values = dict(values)
+        if 20e9 <= frequency <= 30e9 and not 24e9 <= frequency <= 24.25e9:
+            # a lower pole of 8 at one point, 0.5 from the idle port
+            high = frequency == (20e9 if peak_first else 30e9)
+            values.update({"S_3_2": 8.0 if high else 3.0, "S_3_1": 0.5})
+        if 24e9 <= frequency <= 24.25e9:
+            values["S_3_2"] = 1.5 if (frequency == 24e9) == peak_first else 0.75
+        rows.append((frequency, values))
+    path = tmp_path / "out_of_band.dat"
+    write_rows(path, rows)
+    mode77 = figures("mode77", path)
+    assert mode77["out_gain_24g_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-4)
+    assert mode77["out_peak_20_30g_db"] == pytest.approx(20 * math.log10(8.0), abs=1e-4)
+    assert mode77["out_peak_20_30g_ghz"] == pytest.approx(20.0 if peak_first else 30.0, abs=1e-6)
+    # S31 in the 77 GHz band is 0.01 of the S32 gains (4, then 2), not S32 itself
+    assert figures("mode24", path)["out_gain_77g_db"] == pytest.approx(20 * math.log10(0.04), abs=1e-4)
+
+
+def test_lower_pole_needs_a_fine_sweep(tmp_path):
+    path = tmp_path / "coarse.dat"
+    write_rows(path, [row for row in synthetic((4.0, 2.0)) if not (20e9 <= row[0] <= 30e9 and row[0] % 1e9)])
+    assert refused("mode77", path)
 
 
 # output match: S22 is S_3_3 of the output port, whatever the mode

@@ -17,7 +17,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import signoff_run  # noqa: E402
-from touchstone import TouchstoneError, source_of  # noqa: E402
 
 BENCH = "p1db_sweep"
 
@@ -148,9 +147,10 @@ def netlist_source(folder, corners):
     """Which cells were simulated from their extracted layout, from the first run that names them."""
     for corner in corners:
         try:
-            return source_of(Path(folder) / corner / "spec" / BENCH / corner / "cells.spice")
-        except TouchstoneError:
+            cells = signoff_run.netlist_cells(Path(folder) / corner / "spec" / BENCH / corner / "cells.spice")
+        except signoff_run.RunError:
             continue
+        return signoff_run.source_words(*cells)
     return None
 
 

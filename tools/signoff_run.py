@@ -50,6 +50,27 @@ def read_values(path):
     return records
 
 
+def netlist_cells(path):
+    """Extracted and schematic cells of a run, from the comment lines of its cells.spice."""
+    extracted, schematic = [], []
+    for line in read_lines(path):
+        match = re.fullmatch(r"\* (\w+)(, extracted by Magic)?", line)
+        if match:
+            (extracted if match.group(2) else schematic).append(match.group(1))
+    if not extracted and not schematic:
+        raise RunError(f"{path}: no cell named in its comment lines")
+    return extracted, schematic
+
+
+def source_words(extracted, schematic):
+    """What a run simulated, in the words of the datasheet."""
+    if not extracted:
+        return f"schematic of every cell ({', '.join(schematic)})"
+    if not schematic:
+        return f"extracted layout of every cell ({', '.join(extracted)})"
+    return f"extracted layout of {', '.join(extracted)}, schematic of {', '.join(schematic)}"
+
+
 def summary_figures(path, bench, corner):
     """{name: value} from the line 'BENCH CORNER: name=value, ...' of a signoff sim log."""
     prefix = f"{bench} {corner}: "

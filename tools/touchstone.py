@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Touchstone 1.1 three-port files of DASL from the sp.dat of an sp24 or sp77 run."""
+"""Touchstone 1.1 three-port files of DASL from the sp.dat of an sp24 or sp77 run, read back by the two-port check."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+import signoff_run
+import twoport
 from twoport import DataError, wrdata_lines
 
 PORTS = ("rfin24", "rfin77", "rfout")
@@ -17,16 +18,28 @@ OPTION_LINE = "# HZ S RI R 50"
 PAIRS_PER_LINE = 4
 
 
+# reltol of the sign-off's simulator options, and a floor for entries near zero
+RELATIVE_TOLERANCE = 1e-4
+ABSOLUTE_FLOOR = 1e-12
+
+
 class TouchstoneError(Exception):
     pass
+
+
+def agree(old, new):
+    return abs(old - new) <= RELATIVE_TOLERANCE * max(abs(old), abs(new)) + ABSOLUTE_FLOOR
 
 
 def read_sweeps(path):
     """Frequencies and the nine S entries of every row of an sp.dat, merged.
 
     sp.dat holds several sweeps appended, each under its own header. Each
-    sweep must rise strictly. The sweeps are merged in order of frequency; a
-    frequency met again keeps its first row, and must agree with it.
+    sweep must rise strictly. The sweeps are merged in order of frequency. A
+    frequency met again, where the wide sweep meets a band sweep, comes from
+    another solution of the operating point, so it must agree with the first
+    within the simulator's relative tolerance, and the band sweep's point,
+    the later one, is kept, as the two-port check keeps it.
     """
     rows = {}
     previous = None
@@ -45,32 +58,14 @@ def read_sweeps(path):
                 raise TouchstoneError(f"{path}:{number}: frequency {frequency:.10g} Hz does not rise")
             previous = frequency
             matrix = [row[name] for name in NAMES]
-            if frequency in rows:
-                if any(abs(old - new) > 1e-6 for old, new in zip(rows[frequency], matrix)):
-                    raise TouchstoneError(f"{path}:{number}: {frequency:.10g} Hz again with other values")
-                continue
+            if frequency in rows and not all(agree(old, new) for old, new in zip(rows[frequency], matrix)):
+                raise TouchstoneError(f"{path}:{number}: {frequency:.10g} Hz again with other values")
             rows[frequency] = matrix
     except DataError as error:
         raise TouchstoneError(str(error))
     if not rows:
         raise TouchstoneError(f"{path}: no data rows")
     return sorted(rows.items())
-
-
-def source_of(cells_path):
-    """Words naming the netlist of every cell, from the comment lines of a run's cells.spice."""
-    try:
-        text = Path(cells_path).read_text()
-    except OSError as error:
-        raise TouchstoneError(f"cannot read {cells_path}: {error.strerror}")
-    extracted, schematic = [], []
-    for match in re.finditer(r"^\* (\w+)(, extracted by Magic)?$", text, re.MULTILINE):
-        (extracted if match.group(2) else schematic).append(match.group(1))
-    if not extracted and not schematic:
-        raise TouchstoneError(f"{cells_path}: no cell named in its comment lines")
-    if not extracted:
-        return f"schematic of every cell ({', '.join(schematic)})"
-    return f"schematic ({', '.join(schematic)}) with the extracted core ({', '.join(extracted)})"
 
 
 def check_log(log_path):
@@ -166,9 +161,23 @@ def read(path, ports=3):
     return rows
 
 
+def check_file(path, mode, post_log):
+    """The two-port figures of a written file, which must be those the bench printed from its sp.dat."""
+    rows = {frequency: dict(zip(NAMES, matrix)) for frequency, matrix in read(path)}
+    figures = twoport.mode_figures(rows, mode)
+    printed = signoff_run.log_figures(post_log, set(figures))
+    for name, value in figures.items():
+        if name not in printed:
+            raise TouchstoneError(f"{post_log}: no {name} of the bench to compare with")
+        # the bench prints six digits
+        if abs(value - printed[name]) > 1e-5 * abs(printed[name]) + 1e-9:
+            raise TouchstoneError(f"{path}: {name} {value:.6g} from the file, {printed[name]:.6g} from the bench")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder of sp24 or sp77, with sp.dat, cells.spice, run.sp and run.log")
+    parser.add_argument("run", help="run folder of sp24 or sp77, with sp.dat, cells.spice, run.sp, run.log and post.log")
     parser.add_argument("output", help=".s3p file to write")
     parser.add_argument("--mode", required=True, choices=["24", "77"])
     parser.add_argument("--corner", required=True)
@@ -178,19 +187,24 @@ def main(argv=None):
     try:
         check_log(run / "run.log")
         rows = read_sweeps(run / "sp.dat")
-        source = source_of(run / "cells.spice")
+        source = signoff_run.source_words(*signoff_run.netlist_cells(run / "cells.spice"))
         conditions = conditions_of(run / "run.sp")
         comments = [
             f"DASL S-parameters, {args.mode} GHz mode, corner {args.corner} ({conditions})",
             "Ports: 1 rfin24, 2 rfin77, 3 rfout, each 50 ohm, with the 10 fF pad of the mixer input at rfout",
             f"Source: ngspice .sp of bench sp{args.mode}, {source}",
+            f"Where two sweeps hold one frequency, they agree within {RELATIVE_TOLERANCE:g} relative "
+            "and the band sweep's point is kept",
             f"Generated by tools/touchstone.py from {run / 'sp.dat'}",
         ]
         write(args.output, rows, comments)
-    except TouchstoneError as error:
+        figures = check_file(args.output, args.mode, run / "post.log")
+    except (TouchstoneError, signoff_run.RunError, DataError) as error:
         print(f"touchstone: {error}", file=sys.stderr)
+        Path(args.output).unlink(missing_ok=True)
         return 1
-    print(f"{args.output}: {len(rows)} frequencies from {rows[0][0] / 1e9:g} to {rows[-1][0] / 1e9:g} GHz")
+    print(f"{args.output}: {len(rows)} frequencies from {rows[0][0] / 1e9:g} to {rows[-1][0] / 1e9:g} GHz, "
+          + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
     return 0
 
 

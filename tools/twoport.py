@@ -16,6 +16,9 @@ OUTPUT = 3
 BANDS = {"24": (24.00e9, 24.25e9), "77": (77e9, 81e9)}
 WIDE = (1e9, 110e9)
 
+# Where the 77 GHz mode's path still has the lower pole of the shared load
+LOWER_POLE = (20e9, 30e9)
+
 # Gain limits of the specification, for the yield bench's pass count
 S21_24_LIMIT_DB = 12.0
 S21_77_LIMIT_DB = 8.0
@@ -137,6 +140,17 @@ def mode_figures(rows, band_name):
         for label, other in (("24g", BANDS["24"]), ("77g", BANDS["77"])):
             points = within(rows, other)
             figures[f"off_gain_{label}_db"] = max(db(element(rows[f], OUTPUT, PORTS["24"], f)) for f in points)
+
+    # Out-of-band gain of the active path: no rows, datasheet figures
+    if band_name == "77":
+        at_24 = [db(element(rows[f], OUTPUT, active, f)) for f in within(rows, BANDS["24"])]
+        figures["out_gain_24g_db"] = max(at_24)
+        lower = within(rows, LOWER_POLE, least=20)
+        peak = max(lower, key=lambda f: abs(element(rows[f], OUTPUT, active, f)))
+        figures["out_peak_20_30g_db"] = db(element(rows[peak], OUTPUT, active, peak))
+        figures["out_peak_20_30g_ghz"] = peak / 1e9
+    else:
+        figures["out_gain_77g_db"] = max(db(element(rows[f], OUTPUT, active, f)) for f in within(rows, BANDS["77"]))
     return figures
 
 

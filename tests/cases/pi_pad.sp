@@ -12,7 +12,7 @@ set wr_vecnames
 sp dec 10 1e9 110e9
 wrdata pi_pad.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 set appendwrite
-sp lin 6 24e9 24.25e9
+sp lin 401 20e9 30e9
 wrdata pi_pad.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 sp lin 34 77e9 110e9
 wrdata pi_pad.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
