@@ -221,7 +221,11 @@ proc bias_switch {} {
     global mos tracksL tracksR made out_dir tl tr span
     array unset made; array unset span
     load bias_switch
-    set XM [expr {25*1.38}]
+    # Ties span 2 XM = 0.34 n - 0.02 (see the side ties), enough for the
+    # widest row and its right-hand side tie
+    set widest 0
+    foreach {name type w l nf s d g} $mos { set widest [expr {max($widest, $nf*($l + 0.38))}] }
+    set XM [expr {(0.34*ceil(($widest + 2.42)/0.34) - 0.02)/2.0}]
     set i 0; foreach n $tracksL { set tl($n) [expr {-$XM-3-1.6*$i}]; incr i }
     set i 0; foreach n $tracksR { set tr($n) [expr {$XM+3+1.6*$i}]; incr i }
     # a via2 onto a net's track; each track spans only its own connections

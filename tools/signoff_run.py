@@ -64,6 +64,7 @@ def netlist_cells(path):
 
 def source_words(extracted, schematic):
     """What a run simulated, in the words of the datasheet."""
+    extracted, schematic = sorted(extracted), sorted(schematic)
     if not extracted:
         return f"schematic of every cell ({', '.join(schematic)})"
     if not schematic:
