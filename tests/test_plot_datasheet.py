@@ -114,6 +114,15 @@ def test_two_runs_of_one_bench_fail(tmp_path):
         plot_datasheet.find([tmp_path / "a", tmp_path / "b"], "sp24", "tt", "sp.dat")
 
 
+def test_runs_of_planted_faults_are_passed_over(tmp_path):
+    run_folder(tmp_path / "run")
+    fault = tmp_path / "run" / "faults" / "load_c1_short" / "run" / "spec" / "sp24" / "tt"
+    fault.mkdir(parents=True)
+    (fault / "sp.dat").write_text("a broken copy\n")
+    found = plot_datasheet.find([tmp_path / "run"], "sp24", "tt", "sp.dat")
+    assert found == tmp_path / "run" / "spec" / "sp24" / "tt" / "sp.dat"
+
+
 def test_garbled_sp_data_fails(tmp_path):
     run_folder(tmp_path / "run")
     good_sweep(tmp_path / "table.csv")

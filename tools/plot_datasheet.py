@@ -32,12 +32,17 @@ class PlotError(Exception):
 
 
 def find(roots, bench, corner, name):
-    """The one file NAME of BENCH at CORNER under the run folders ROOTS."""
+    """The one file NAME of BENCH at CORNER under the run folders ROOTS.
+
+    A signoff run folder also holds the runs of its planted faults (under
+    faults/), which simulate a broken copy and are never plotted.
+    """
     hits = []
     for root in roots:
         if not pathlib.Path(root).is_dir():
             raise PlotError(f"no run folder {root}")
-        hits += sorted(pathlib.Path(root).glob(f"**/spec/{bench}/{corner}/{name}"))
+        found = pathlib.Path(root).glob(f"**/spec/{bench}/{corner}/{name}")
+        hits += sorted(path for path in found if "faults" not in path.relative_to(root).parts)
     if not hits:
         raise PlotError(f"no {name} of {bench} at {corner} under {', '.join(map(str, roots))}")
     if len(hits) > 1:
