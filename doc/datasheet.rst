@@ -8,9 +8,9 @@ automotive FMCW radar on IHP SG13G2. It amplifies 24.00 to 24.25 GHz from
 125 C and needs 10 uA of bias current at ``ibias``. Nothing is trimmed.
 
 Every figure on this page comes from the ``bash .ci/run`` of 2026-12-23
-18:05 to 18:26 UTC on a clean clone of commit "First passes of 3 us, which
-the large bench's settling check shows enough at every corner", with an
-empty HOME, unless it names another run. The drawn
+22:52 to 22:59 UTC on a clean clone of commit "Bias switch rows only as wide
+as its widest row, ties sized for Magic's contact packing", with an empty
+HOME, unless it names another run. The drawn
 core (cascode24, cascode77 and bias_switch) is simulated there from its
 extracted layout, with capacitance only, and every other cell from its
 schematic (xschem netlists, estimated wire loads, lumped coils of Q 15).
@@ -96,10 +96,10 @@ Modes
 
 A band change moves only bias nodes, so it settles with the base feed
 resistor and the bias decoupling. In the function bench the 77 GHz input
-base settles to within 2 percent 53.9 ns after band_sel rises at tt
-(73.3 ns at ss_cold, 50.2 ns at ss_hot, 40.0 ns at ff_hot). The time
+base settles to within 2 percent 54.5 ns after band_sel rises at tt
+(73.9 ns at ss_cold, 50.8 ns at ss_hot, 40.6 ns at ff_hot). The time
 constants of the model below come from the input device's current, which
-follows the base with some delay (tau_band 12.6 to 21.1 ns, tau_pd 115 to
+follows the base with some delay (tau_band 12.6 to 21.2 ns, tau_pd 115 to
 203 ns over the corners). Both pins have about 0.3 V of
 hysteresis at tt, and a level held between the thresholds keeps the last
 mode (row decode_midrail).
@@ -154,14 +154,28 @@ whole amplifier's NFmin is within 0.1 dB of its noise figure at both
 corners, so no input match reaches 7 dB there, and the breakdown by device
 in ``doc/runs.rst`` puts most of the added noise in the input cascode and
 the buffer. The stretch row ip1db_79g misses -20 dBm at ff_hot
-(-22.72 dBm), where the gain is highest. The supply power at ff_hot, a
+(-22.71 dBm), where the gain is highest. The supply power at ff_hot, a
 corner at which the specification sets no power limit, is 21.2 mW in the
-24 GHz mode and 24.8 mW in the 77 GHz mode (idle bench), and 12.9 uA flow in
+24 GHz mode and 24.8 mW in the 77 GHz mode (idle bench), and 12.6 uA flow in
 power-down at tt. Of the 40 mismatch samples at ss_cold, the least S21 over
-77 to 81 GHz is 13.19 dB. The planted faults (a start-up leg that never
+77 to 81 GHz is 13.51 dB. The planted faults (a start-up leg that never
 releases, a reference unit's base strap left off in the layout, a NOR24
 gate taken from the band_sel pin, and C1 of the load drawn 9.45 um long
 instead of 19.45 um) each fail their row.
+
+Out-of-band gain
+----------------
+
+The shared load keeps both of its poles in either mode, so the active path
+also has gain at the other band. In the 77 GHz mode the path from rfin77
+peaks near 25 GHz, above its own in-band gain at every corner, and a mixer
+behind rfout sees it. In the 24 GHz mode the path from rfin24 keeps up to
+3.8 dB of gain at 77 to 81 GHz (ff_hot). No row of the specification limits either,
+and the figures below come from the two-port check of the sp24 and sp77
+runs of the same CI run, on the extracted core. The 77 GHz mode's peak is
+taken over 20 to 30 GHz in 25 MHz steps.
+
+.. include:: datasheet_out_of_band.rst
 
 Behavioural model
 -----------------
@@ -220,8 +234,8 @@ current divided by ln 50. The model's defaults are the tt column.
 
 .. include:: datasheet_model.rst
 
-The model does not cover the active port's gain outside its own band (for
-example about 20 dB from rfin77 at 24 GHz in the 77 GHz mode), the input
+The model does not cover the active port's gain outside its own band
+(20.6 dB from rfin77 at 24 GHz in the 77 GHz mode at tt, see above), the input
 and output match, reverse isolation, leakage from the idle port, or the
 decay of the gain after pd rises. It compresses at its output, so the
 24 GHz band compresses at the same output level as the 77 GHz band, which

@@ -448,3 +448,56 @@ there. Both lengths then read 19.990 dB, and the limiter test holds every
 level to 0.002 dB of the Fourier series (it held them to 0.01 dB of a
 small-signal 20 dB before). The p1db bench and the model bench use 20
 cycles a level, and ``make p1db-sweep`` keeps 40.
+
+Extracted bias switch made most of every simulation's CPU
+---------------------------------------------------------
+
+After the cuts above, CI still took 124 CPU minutes in its benches. A
+profile of the first pass of sp24 at tt (``option acct``) showed 5442
+equations, and 22.8 of its 29.3 s in loading the matrix. Nearly all of it
+was the two extracted bias switches. Magic extracts every finger as a device
+of its own, the mirror was drawn as 200 fingers of 5 um and the whole cell
+as 273, and each sg13_hv finger is a PSP103 instance with seven internal
+nodes. With the schematic's bias_switch (11 devices) the same transient took
+4.4 s. The mirror, its diode and the sense pair are now drawn in fingers of
+40 um (25, 3, 2 and 6 fingers), and Msample keeps the 5 um finger of the
+PTAT pmos that it copies. The cell has 52 devices and the whole IP 2362
+equations, and the first pass takes 7.2 s. The clean-clone CI run fell from
+126.7 to 37.4 CPU minutes (``doc/runs.rst``).
+
+The figures moved a little, because the extracted capacitance of the switch
+and the fingers' width effects changed. In that CI run isolation_24port_at_24g
+is up to 0.34 dB higher (-54.67 dB at tt, 39.7 dB inside its limit), K up to
+3.6 percent higher (k_24mode 26.45 at tt), the least S21 of the yield samples
+13.51 dB (13.19 dB) since the fingers draw other mismatch values, and every
+other row within 0.05 dB or 1 percent. The power-down current at tt, which
+has no row, is 12.64 uA (12.93). The buffer's mirror (1320 um in 264 fingers
+of 5 um in its schematic) must be drawn the same way when the buffer gets
+its layout.
+
+Bias switch layout: 40 um pmos fingers break the well-tie rules
+----------------------------------------------------------------
+
+The first redraw with 40 um fingers failed LU.a of the kit's DRC deck: every
+part of a pmos must lie within 20 um of an n-well tie, and a row 40 um tall
+with ties only above and below leaves its middle 21.4 um away. The wide pmos
+rows got a tie strip at each side, joined on Metal1 to the tie above, which
+brings the 25-finger mirror's middle within about 18.5 um of one.
+
+The strips then failed Cnt.c (Activ enclosure of a contact at least 0.07 um)
+at their ends, 16 times: Magic packs the contact cuts of a long nsc strip at
+a 0.34 um pitch with about 0.025 um at the ends. A strip that overlapped the
+tie above it failed the same rule along the tie's edges, 674 times. Each
+strip is now 0.34 n - 0.02 um long and stops short of the tie, so its cuts
+end 0.08 um inside it, and Metal1 abuts the contacts instead of covering
+them.
+
+Datasheet plots stop on the planted fault's copy
+------------------------------------------------
+
+``make datasheet-plots`` in the clone of a clean CI run stopped with "2
+files sp.dat of sp77 at tt": a signoff run folder also holds the runs of
+its planted faults under ``faults/``, and the load fault reruns sp77. The
+plots had been drawn from hand-picked folders before, so the default never
+ran. The plot tool now passes over everything under ``faults/``, and a test
+holds it to the sign-off's own run beside a fault's.

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit work, again after the first cut
-had been measured at the four corners, and again after the extracted core. The tables keep each fault that
+had been measured at the four corners, again after the extracted core and
+once more after the CPU cuts of the sign-off. The tables keep each fault that
 held, with the case that shows it, its severity, what was done and what
 covers it. Figures named in the last column are recorded in
 ``doc/runs.rst``.
@@ -301,13 +302,96 @@ open here with the run that is to cover them.
        100 minutes on a 2-core machine against the 120 minutes that CI allows.
        The yield (47 CPU minutes) and model (40) benches took most.
      - moderate
-     - Partly met. First passes at a 2 ns step limit instead of 1 ns, each AC
+     - First passes at a 2 ns step limit instead of 1 ns, each AC
        and noise run checked on its own operating point (keepopinfo) with no
        separate op, source stepping after Newton instead of two failing gmin
        steppings, shorter function tones and compression levels, the
        mid-rail decode on a 6.5 us bench of its own, the noise breakdown in
        ``make noise-record`` only. Every bench prints its CPU seconds, and
-       .ci/run prints its own. The run still takes more than 90 CPU minutes
-       (``doc/runs.rst``).
+       .ci/run prints its own. That left 126.7 CPU minutes. The bias switch
+       was then drawn in 40 um mirror fingers instead of 5 um ones, which
+       took the whole IP from 5442 to 2362 equations, and the run fell to
+       37.4 CPU minutes (50.7 in an earlier run of the same netlist,
+       ``doc/runs.rst``).
      - ``bash .ci/run`` with its CPU time printed, the CPU table of each bench
        and fault in ``doc/runs.rst``
+
+Review of the CPU cuts and the stability sweep
+----------------------------------------------
+
+The landed CPU cuts were measured in a clean-clone CI run on a fresh
+machine, their Touchstone files were read again by an independent RF
+library, the sp77 decks were run again as AC analyses to split the 79 GHz
+gain by stage, and the README's first command was run from a clean clone as
+a new user runs it. Findings 36 and 39 belong to the noise work over 77 to
+81 GHz and stay open here with the run that is to cover them. The review of
+the mixer plan is kept with the mixer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - ``make touchstone`` stopped at sp77 at ss_hot: the wide sweep and the
+       77 to 110 GHz sweep both hold 100 GHz, each from its own solution of
+       the operating point, and S32 differed there by 1.8e-6 against an
+       absolute tolerance of 1e-6.
+     - moderate
+     - Two sweeps that meet at one frequency must agree within 1e-4 relative
+       to the value, the reltol of the sign-off, and the band sweep's point
+       is kept, as the two-port check keeps it. The file's header says so.
+       Each file is read back, and its two-port figures must be those that
+       the bench printed.
+     - tests/test_touchstone.py (1e-5 relative kept, 1e-2 refused, a file
+       whose figures are not the bench's refused); ``make touchstone`` at
+       the four corners from a clean clone (``doc/runs.rst``)
+   * - 36
+     - At 79 GHz ss_hot has 8.4 dB less voltage gain than tt: 2.2 dB in the
+       input match, 2.2 dB in the first stage and 4.0 dB in the buffer. The
+       buffer's own loss is not in the noise plan.
+     - serious
+     - Open. The noise budget gives the buffer's own gain and noise factor
+       at each corner beside the first stage's gain, and sizes the buffer
+       from it.
+     - to be covered by the noise77 breakdown at ss_hot and ff_hot, with the
+       gain by stage recorded with each attempt
+   * - 37
+     - In the 77 GHz mode the rfin77 path's gain peaks at 24 to 27 GHz (21.5
+       dB at tt, 23.5 dB at ff_hot), above its in-band gain, because the
+       shared load keeps both poles. Nothing stated it, and the mixer behind
+       the port sees it.
+     - moderate
+     - The datasheet states each mode's gain at the other band and the peak
+       of the 77 GHz mode over 20 to 30 GHz, from the two-port check of sp24
+       and sp77 at every corner. The 24 GHz band sweep of both benches spans
+       20 to 30 GHz in 25 MHz steps for it.
+     - benches sp24 and sp77 (figures out_gain_24g_db, out_peak_20_30g_db,
+       out_gain_77g_db); tests/test_twoport.py; the datasheet's table of
+       out-of-band gain
+   * - 38
+     - ``make -j4 results`` failed on a clean clone: its rule depended on the
+       netlists but not on the drawn core, so every bench stopped for want
+       of build/gds/cascode24.gds. Run after ``make layout``, its table called
+       every figure "schematic", although the core was extracted.
+     - serious
+     - The results rule depends on the drawn core, ``make results`` runs every
+       bench that has rows (bias_loop and model too), and the table reads
+       each run's cells.spice and names the cells simulated from their
+       extracted layout and those from their schematic.
+     - tests/test_makefile.py (``make -n`` in a copy of the tree that has
+       built nothing), tests/test_results_table.py; each README command
+       once from a clean clone with an empty HOME (``doc/runs.rst``)
+   * - 39
+     - The middle node is a weak lever at ss_hot: -20 fF on cascode77's
+       middle node lowers NF at 77 GHz from 9.41 to 9.15 dB, and a shunt coil
+       resonating it by at most 0.31 dB.
+     - serious
+     - Open. The budget orders the work by what each change buys, the gain
+       ahead of the buffer and the buffer's own noise first.
+     - to be covered by noise77 at ss_hot and ff_hot with each attempt and
+       its prediction

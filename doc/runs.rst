@@ -7,6 +7,287 @@ its extracted layout, with capacitance only, and with every other block
 from its schematic (leaf cells netlisted from xschem, estimated wire loads,
 lumped coils). Figures of the SystemVerilog model say so.
 
+Bias switch in wide fingers: CPU of the sign-off
+------------------------------------------------
+
+The figures of this part come from ``bash .ci/run`` with CI=true on a clean
+clone of commit "Bias switch rows only as wide as its widest row, ties sized
+for Magic's contact packing" (2026-12-23, 22:52 to 22:59 UTC), with an empty
+HOME, on 8 cores, after pytest, matplotlib and pillow had been removed from
+the machine. .ci/run installed them, the 230 tests and the model's
+testbench passed, ``signoff run signoff/dasl_core.toml`` ended in SIGNOFF
+PASS (8 s) and ``signoff run signoff/dasl.toml`` in SIGNOFF OPEN (326 s)
+with only nf_77g open, which is pending, and the three planted circuit
+faults caught. The run exited 0 after 415 s of wall time and printed 37.4
+CPU minutes, against 126.7 CPU minutes and 1222 s in the run of the next
+part.
+
+A profile of the first pass of sp24 at tt (``option acct``, 1679 accepted
+steps) found where the CPU went: 5442 equations and 22.8 of 29.3 s in
+loading the matrix, nearly all of it in the two extracted bias switches,
+whose 273 fingers each were a PSP103 instance with seven internal nodes
+(``doc/design_failures.rst``). With the mirror, its diode and the sense pair
+drawn in 40 um fingers the cell has 52 devices, the IP 2362 equations, and
+the same transient takes 7.2 s. The cell's outline grew from 131 by 128 um
+to 99 by 230 um, since its pmos rows are now 40 um tall. The cut reaches
+every bench, and no bench lost a corner, a sample, a frequency point or a
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CPU s)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Total
+     - Before
+   * - yield (40 samples)
+     -
+     - 372
+     -
+     -
+     - 372
+     - 1364
+   * - large
+     - 95
+     - 83
+     - 86
+     - 114
+     - 377
+     - 1434
+   * - model
+     - 91
+     - 61
+     - 79
+     - 120
+     - 350
+     - 1057
+   * - idle
+     - 36 and 33 at 125 C
+     - 35 at 125 C
+     - 34
+     - 32 and 33
+     - 203
+     - 697
+   * - function
+     - 45
+     - 41
+     - 47
+     - 45
+     - 178
+     - 699
+   * - p1db
+     - 39
+     - 38
+     - 40
+     - 58
+     - 174
+     - 592
+   * - sp24
+     - 18
+     - 8
+     - 15
+     - 18
+     - 60
+     - 225
+   * - sp77
+     - 18
+     - 8
+     - 14
+     - 19
+     - 58
+     - 212
+   * - decode
+     - 14
+     - 14
+     - 15
+     - 13
+     - 55
+     - 213
+   * - bias_loop
+     - 15
+     - 8
+     - 12
+     - 15
+     - 49
+     - 171
+   * - noise77
+     - 11
+     - 8
+     - 10
+     - 11
+     - 40
+     - 136
+   * - noise24
+     - 11
+     - 8
+     - 10
+     - 11
+     - 39
+     - 135
+   * - startup
+     - 3
+     - 3
+     - 3
+     - 3
+     - 12
+     - 16
+   * - fault load_c1_short (sp77)
+     - 20
+     - 9
+     - 15
+     - 20
+     - 65
+     - 229
+   * - fault decode_nor24_from_pin (decode)
+     - 15
+     - 14
+     - 14
+     - 14
+     - 57
+     - 203
+   * - fault startup_leg_stuck (startup)
+     - 3
+     - 3
+     - 3
+     - 3
+     - 12
+     - 13
+   * - core_load (drawn core alone)
+     -
+     -
+     -
+     -
+     - 7
+     - 35
+
+The benches add up to 2106 s (35.1 minutes), and the tests, netlists,
+layout, DRC, LVS and extraction make up the rest of the 37.4 minutes. The
+same run, row by row, is ``doc/cpu_table.rst``, written in the run's clone
+by ``python3 tools/cpu_table.py --rst build/signoff/dasl_core
+build/signoff/dasl``. The sp benches gained a 401-point sweep from 20 to
+30 GHz for the out-of-band gain, which costs about a second a run.
+
+The machine's speed varies between runs more than the change of a bench
+does. A clean-clone CI run of the commit before, "Bias switch drawn in 40 um
+mirror fingers, which cuts the extracted netlist's equations by half"
+(22:23 to 22:32 UTC), whose bias switch differs only in the length of its
+rows and tracks and has the same equations, printed 50.7 CPU minutes (2867 s
+in the benches, 534 s of wall time). Its startup bench, which holds only the
+schematic PTAT cell and changed in neither commit, took 20.2 CPU s there
+against 11.7 s here and 15.7 s before. Either run leaves at least 39 CPU
+minutes under the budget for the mixer's benches, which the mixer's plan
+holds to 20 over all corners, and for the drawn buffer.
+
+Figures against the run of the next part: every row of the README's table
+is within 0.05 dB, or 1 percent, except isolation_24port_at_24g, which is
+0.08 to 0.34 dB higher (-54.67 dB at tt against -55.01 dB,
+39.7 dB inside its limit), k_24mode and k_77mode, which are up to 3.6
+percent higher (26.45 and 15.59 at tt), and the least S21 over 77 to 81 GHz
+of the 40 yield samples, 13.51 dB against 13.19 dB, since the switch's
+fingers now draw other mismatch values. The model's tau_band is 0.8 percent
+higher (16.01 ns at tt against 15.89 ns) and the band-change settling of
+the function bench 54.5 ns against 53.9 ns. The bias switch's extracted
+capacitance changed with its drawing, and its fingers' widths with it, and
+these shifts were not split further.
+
+The README's commands from a clean clone
+----------------------------------------
+
+Each command of the README's tables ran once, as a new user runs it, with
+an empty HOME and only PATH and PDK_ROOT in the environment. ``bash .ci/run``
+is the run above, in a clone of its own. The commands from ``make -j4
+results`` to ``make model-test`` ran one after the other in a second clean
+clone of the same commit (2026-12-23, 22:59 to 23:24 UTC), so that the
+netlists and the drawn core came from the first of them. ``make
+datasheet-tables`` and ``make datasheet-plots`` ran in the CI run's clone
+after it, since they read its run folder, with the compression sweep of the
+second clone. CPU is user and system time of the command and everything it
+waited for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Exit
+     - Wall (s)
+     - CPU (s)
+     - What it gave
+   * - ``make -j4 results``
+     - 0
+     - 261
+     - 1319
+     - every bench with rows at tt, the same figures as the CI run at tt;
+       each row names the extracted layout of bias_switch, cascode24 and
+       cascode77 and the schematic of the other cells, startup the
+       schematic of ptat_bias, model_gain_77g the model against both
+   * - ``make touchstone``
+     - 0
+     - 48
+     - 161
+     - eight files, both modes at the four corners, 615 frequencies from 1
+       to 110 GHz each; each read back by the two-port check with the
+       bench's figures, sp77 at ss_hot too
+   * - ``make load-design``
+     - 0
+     - 205
+     - 209
+     - the load as drawn: C1 19.452 um a side, L1 52.7 pH, L2 32.2 pH
+   * - ``make noise-record``
+     - 0
+     - 22
+     - 23
+     - nf_77g 9.41 dB and NFmin 9.34 dB at ss_hot, the breakdown by group
+       as in the part on the extracted core to within 0.1 points
+   * - ``make crossings``
+     - 0
+     - 143
+     - 633
+     - figures from every bench at every crossing; every row met except
+       power_77mode at ff_hot_lv (19.19 mW, a row stated at tt), as before
+   * - ``make layout-png``
+     - 0
+     - 0.4
+     - 0.4
+     - ``doc/img/dasl_core_layout.png``
+   * - ``make p1db-sweep``
+     - 0
+     - 500
+     - 922
+     - input P1dB -19.69, -18.87, -15.81 and -22.56 dBm at tt, ss_cold,
+       ss_hot and ff_hot (1 dB steps, 40 cycles a level)
+   * - ``make model-test``
+     - 0
+     - 52
+     - 52
+     - every check of the testbench passed
+   * - ``bash .ci/run``
+     - 0
+     - 415
+     - 2245
+     - the run above
+   * - ``make datasheet-tables``
+     - 0
+     - 0.5
+     - 0.4
+     - the three generated tables of the datasheet
+   * - ``make datasheet-plots``
+     - 2, then 0
+     - 1.6
+     - 2.4
+     - first stopped on two sp.dat files of sp77 at tt, the sign-off's own
+       and the load fault's copy; after the fix of the plot tool
+       (``doc/design_failures.rst``), pulled into the same clone, the four
+       plots of the datasheet
+
+The out-of-band gain of the datasheet comes from the two-port check of the
+CI run's sp24 and sp77 runs. In the 77 GHz mode the rfin77 path peaks at
+21.63 dB near 25.55 GHz at tt and 23.47 dB near 26.65 GHz at ff_hot, above
+its own gain over 77 to 81 GHz at every corner. In the 24 GHz mode the
+rfin24 path keeps -5.15 to 3.81 dB over 77 to 81 GHz.
+
 CPU of the sign-off and the stability sweep to 110 GHz
 ------------------------------------------------------
 
