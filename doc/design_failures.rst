@@ -482,15 +482,15 @@ The first redraw with 40 um fingers failed LU.a of the kit's DRC deck: every
 part of a pmos must lie within 20 um of an n-well tie, and a row 40 um tall
 with ties only above and below leaves its middle 21.4 um away. The wide pmos
 rows got a tie strip at each side, joined on Metal1 to the tie above, which
-brings the 25-finger mirror's middle within about 18.5 um of one.
+brings the middle of the 25-finger mirror within about 19 um of one.
 
 The strips then failed Cnt.c (Activ enclosure of a contact at least 0.07 um)
 at their ends, 16 times: Magic packs the contact cuts of a long nsc strip at
 a 0.34 um pitch with about 0.025 um at the ends. A strip that overlapped the
 tie above it failed the same rule along the tie's edges, 674 times. Each
 strip is now 0.34 n - 0.02 um long and stops short of the tie, so its cuts
-end 0.08 um inside it, and Metal1 abuts the contacts instead of covering
-them.
+end 0.08 um inside it, and Metal1 joins it to the tie. The ties across the
+rows are 0.34 n - 0.02 um long for the same reason.
 
 Datasheet plots stop on the planted fault's copy
 ------------------------------------------------

@@ -273,7 +273,6 @@ proc bias_switch {} {
         }
         set ys [expr {$yc+$h+0.75}]; set yd [expr {$yc-$h-0.75}]; set xe [expr {$x0+$X}]
         if {$type eq "p" && $w > 20} {          ;# side ties, joined to the tie above on Metal1
-            # Metal1 abuts the contacts, since Metal1 painted over one cuts it back
             # A strip 0.34 n - 0.02 long, since Magic packs its contact cuts at a
             # 0.34 pitch with less than the 0.07 enclosure of Cnt.c at the ends
             set cuts [expr {int(($rowtap - 1.1 - ($yc - $h - 0.2) + 0.02) / 0.34)}]
