@@ -193,6 +193,12 @@ the function bench 54.5 ns against 53.9 ns. The bias switch's extracted
 capacitance changed with its drawing, and its fingers' widths with it, and
 these shifts were not split further.
 
+A last clean-clone ``bash .ci/run`` on commit "Side-tie comment and design
+failure say only what the DRC runs showed", whose changes after the run
+above are the plot tool's fix, comments and docs, exited 0 in 430 s and
+printed 39.6 CPU minutes, with 231 tests passed and a values.csv identical
+to the run above.
+
 The README's commands from a clean clone
 ----------------------------------------
 

@@ -76,7 +76,7 @@ On a fresh machine, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make -j4 results` | netlists the cells, draws the core, runs every bench of `signoff/dasl.toml` that has rows once at the typical corner and prints the table of figures (`build/results/table.md`), each with what its run simulated from the extracted layout and what from the schematic |
-| `bash .ci/run` | installs what the project uses and runs `make test`: the Python tests, the model's testbench in Icarus, then `signoff run` on `signoff/dasl_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/dasl.toml` (every row of the specification on the whole IP, with the drawn core from its extracted layout), each with its wall time, then the CPU table of every bench run and planted fault (`make cpu-table`), and last its own CPU time |
+| `bash .ci/run` | installs what the project uses and runs `make test`: the Python tests, the model's testbench in Icarus, then `signoff run` on `signoff/dasl_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/dasl.toml` (every row of the specification on the whole IP, with the drawn core from its extracted layout), each with its wall time, then the CPU table of every bench run and planted fault (`make cpu-table`), the pending list, and last its own CPU time |
 
 Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 
