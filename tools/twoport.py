@@ -142,15 +142,13 @@ def mode_figures(rows, band_name):
             figures[f"off_gain_{label}_db"] = max(db(element(rows[f], OUTPUT, PORTS["24"], f)) for f in points)
 
     # Out-of-band gain of the active path: no rows, datasheet figures
+    other = "24" if band_name == "77" else "77"
+    figures[f"out_gain_{other}g_db"] = max(db(element(rows[f], OUTPUT, active, f)) for f in within(rows, BANDS[other]))
     if band_name == "77":
-        at_24 = [db(element(rows[f], OUTPUT, active, f)) for f in within(rows, BANDS["24"])]
-        figures["out_gain_24g_db"] = max(at_24)
         lower = within(rows, LOWER_POLE, least=20)
         peak = max(lower, key=lambda f: abs(element(rows[f], OUTPUT, active, f)))
         figures["out_peak_20_30g_db"] = db(element(rows[peak], OUTPUT, active, peak))
         figures["out_peak_20_30g_ghz"] = peak / 1e9
-    else:
-        figures["out_gain_77g_db"] = max(db(element(rows[f], OUTPUT, active, f)) for f in within(rows, BANDS["77"]))
     return figures
 
 
