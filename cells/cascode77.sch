@@ -52,7 +52,7 @@ C {lab_pin.sym} 1280 290 0 1 {name=l36 lab=mid}
 C {lab_pin.sym} 1240 320 0 0 {name=l37 lab=in}
 C {lab_pin.sym} 1280 350 0 1 {name=l38 lab=emit}
 C {lab_pin.sym} 1280 320 0 1 {name=l39 lab=gnd}
-T {cascode units, twice the input units so that large-signal peaks keep the input device out of saturation} 0 560 0 0 0.3 0.3 {}
+T {cascode units, one over each input unit at its density, which keeps the middle node and the load node small} 0 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 640 0 0 {name=Qcas1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 610 0 1 {name=l40 lab=out}
 C {lab_pin.sym} -20 640 0 0 {name=l41 lab=vcc}
@@ -93,46 +93,6 @@ C {lab_pin.sym} 1280 770 0 1 {name=l68 lab=out}
 C {lab_pin.sym} 1240 800 0 0 {name=l69 lab=vcc}
 C {lab_pin.sym} 1280 830 0 1 {name=l70 lab=mid}
 C {lab_pin.sym} 1280 800 0 1 {name=l71 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 960 0 0 {name=Qcas9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 930 0 1 {name=l72 lab=out}
-C {lab_pin.sym} -20 960 0 0 {name=l73 lab=vcc}
-C {lab_pin.sym} 20 990 0 1 {name=l74 lab=mid}
-C {lab_pin.sym} 20 960 0 1 {name=l75 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 420 960 0 0 {name=Qcas10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 440 930 0 1 {name=l76 lab=out}
-C {lab_pin.sym} 400 960 0 0 {name=l77 lab=vcc}
-C {lab_pin.sym} 440 990 0 1 {name=l78 lab=mid}
-C {lab_pin.sym} 440 960 0 1 {name=l79 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 840 960 0 0 {name=Qcas11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 930 0 1 {name=l80 lab=out}
-C {lab_pin.sym} 820 960 0 0 {name=l81 lab=vcc}
-C {lab_pin.sym} 860 990 0 1 {name=l82 lab=mid}
-C {lab_pin.sym} 860 960 0 1 {name=l83 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1260 960 0 0 {name=Qcas12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1280 930 0 1 {name=l84 lab=out}
-C {lab_pin.sym} 1240 960 0 0 {name=l85 lab=vcc}
-C {lab_pin.sym} 1280 990 0 1 {name=l86 lab=mid}
-C {lab_pin.sym} 1280 960 0 1 {name=l87 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 1120 0 0 {name=Qcas13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1090 0 1 {name=l88 lab=out}
-C {lab_pin.sym} -20 1120 0 0 {name=l89 lab=vcc}
-C {lab_pin.sym} 20 1150 0 1 {name=l90 lab=mid}
-C {lab_pin.sym} 20 1120 0 1 {name=l91 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 420 1120 0 0 {name=Qcas14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 440 1090 0 1 {name=l92 lab=out}
-C {lab_pin.sym} 400 1120 0 0 {name=l93 lab=vcc}
-C {lab_pin.sym} 440 1150 0 1 {name=l94 lab=mid}
-C {lab_pin.sym} 440 1120 0 1 {name=l95 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 840 1120 0 0 {name=Qcas15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 1090 0 1 {name=l96 lab=out}
-C {lab_pin.sym} 820 1120 0 0 {name=l97 lab=vcc}
-C {lab_pin.sym} 860 1150 0 1 {name=l98 lab=mid}
-C {lab_pin.sym} 860 1120 0 1 {name=l99 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1260 1120 0 0 {name=Qcas16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1280 1090 0 1 {name=l100 lab=out}
-C {lab_pin.sym} 1240 1120 0 0 {name=l101 lab=vcc}
-C {lab_pin.sym} 1280 1150 0 1 {name=l102 lab=mid}
-C {lab_pin.sym} 1280 1120 0 1 {name=l103 lab=gnd}
 T {reference units at the density of the input units, two of them halve the mirror mismatch} 0 1360 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 1440 0 0 {name=Qref1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1410 0 1 {name=l104 lab=bias}

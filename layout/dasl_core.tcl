@@ -4,7 +4,7 @@
 # Units are um. npn13G2 is the kit's fixed cell; rppd, cap_cmim and the MOS come from Magic's generators.
 
 # Unit counts: {input cascode reference} units, and the reference base resistors
-set rows(cascode77) {8 16 2}
+set rows(cascode77) {8 8 2}
 set rows(cascode24) {5 10 2}
 set nrref(cascode77) 8
 set nrref(cascode24) 5
