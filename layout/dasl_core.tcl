@@ -3,13 +3,13 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dasl_core.tcl
 # Units are um. npn13G2 is the kit's fixed cell; rppd, cap_cmim and the MOS come from Magic's generators.
 
-# Unit counts: {input cascode reference} units, and the reference base resistors
+# Unit counts: {input cascode reference} units, and the reference base resistors.
+# One or two cascode units stand over each input unit.
 set rows(cascode77) {8 8 2}
 set rows(cascode24) {5 10 2}
 set nrref(cascode77) 8
 set nrref(cascode24) 5
 set PX 6.7      ;# npn13G2 pitch in the input row (pSD boxes abut, substrate taps between)
-set PXC 5.8     ;# in the cascode rows (rings shared, shorter load-node strap)
 set out_dir build/gds
 
 gds readonly true
@@ -59,32 +59,52 @@ proc subtap {x y} { rect psc [expr {$x-0.2}] [expr {$y-0.7}] [expr {$x+0.2}] [ex
 
 # ---- the cascode cell
 proc cascode {name} {
-    global rows nrref PX PXC out_dir made
+    global rows nrref PX out_dir made
     lassign $rows($name) nin ncas nref
+    set stack [expr {$ncas/$nin}]
+    if {$stack*$nin != $ncas || $stack < 1 || $stack > 2} {
+        error "$name: $ncas common-base units do not stack on $nin input units"
+    }
     array unset made           ;# fresh device cells for each GDS
     load $name
     # input row: dummy, inputs, references, inputs, dummy
     set nl [expr {$nin/2}]
     set kinds [concat D [lrepeat $nl I] [lrepeat $nref R] [lrepeat [expr {$nin-$nl}] I] D]
     set n0 [llength $kinds]
-    set YM 4.6; set YIN -4.4; set YG -5.8          ;# mid bus, in bus, gnd bus
-    set xs {}; set xi {}; set xr {}
+    set YIN -4.4; set YG -5.8                      ;# in bus, gnd bus
+    set YC 6.21; set YU [expr {$YC+6.66}]          ;# common-base rows, rings shared with the row below
+    set YJ 3.3                                     ;# mid join, over the shared ring
+    set xs {}; set xi {}; set xr {}; set xgap {}
     for {set i 0} {$i < $n0} {incr i} {
         set x [expr {($i - ($n0-1)/2.0)*$PX}]
         lappend xs $x
         place npn13G2 $x 0
         if {$i} { subtap [expr {$x-3.35}] 0.025 }
         switch [lindex $kinds $i] { I {lappend xi $x} R {lappend xr $x} }
+        if {[lindex $kinds $i] eq "I" && [lindex $kinds $i-1] eq "I"} { lappend xgap [expr {$x-3.35}] }
     }
     set x0 [lindex $xs 0]; set x1 [lindex $xs end]
     set xa [lindex $xi 0]; set xb [lindex $xi end]
-    # input units: C up to the mid bus, E to the emitter strap
+    # common-base units over each input unit: the lower upright, the upper flipped
+    set ytop [expr {$stack == 2 ? $YU : $YC}]
     foreach x $xi {
-        rect m1 [expr {$x-0.3}] 1.02 [expr {$x+0.3}] [expr {$YM+0.3}]
-        via $x $YM via1 0.6
+        place npn13G2 $x $YC
+        if {$stack == 2} { place npn13G2 $x $YU v }
+    }
+    foreach x $xgap {
+        subtap $x [expr {$YC+0.025}]
+        if {$stack == 2} { subtap $x [expr {$YU-0.025}] }
+    }
+    # mid: C of each input unit straight up to E of the units above, joined on Metal3
+    foreach x $xi {
+        rect m1 [expr {$x-0.15}] 1.02 [expr {$x+0.15}] 1.56
+        via $x 1.41 via1 0.3
+        rect m2 [expr {$x-0.15}] 1.26 [expr {$x+0.15}] $ytop
+        via $x $YJ via2 0.3
         via $x 0 via2 0.5
     }
-    rect m2 [expr {$xa-0.4}] [expr {$YM-0.4}] [expr {$xb+0.4}] [expr {$YM+0.4}]   ;# mid bus
+    rect m3 [expr {$xa-0.15}] [expr {$YJ-0.1}] [expr {$xb+0.15}] [expr {$YJ+0.1}]
+    pin mid m3 $xa $YJ
     # in: bases joined on Metal1 along each half, the halves on Metal3 under the references
     set xl [lindex $xi [expr {$nl-1}]]; set xr1 [lindex $xi $nl]
     rect m1 [expr {$xa-0.925}] -1.25 [expr {$xl+0.925}] -1.01
@@ -97,7 +117,6 @@ proc cascode {name} {
     rect m3 [expr {$xa-0.6}] -0.6 [expr {$xb+0.6}] 0.6                           ;# emitter strap
     pin emit m3 0 0
     pin in m3 [expr {$xl+1.5}] $YIN
-    pin mid m2 [expr {$xa+1.5}] $YM
     # dummies: C, B, E tied on Metal1 to the substrate taps and the gnd bus
     foreach x [list $x0 $x1] {
         rect m1 [expr {$x-3.55}] -1.26 [expr {$x+3.55}] 1.26
@@ -147,48 +166,32 @@ proc cascode {name} {
     rect m4 [expr {$rb-0.4}] -1.95 [expr {$rb+0.4}] [expr {$yr}]
     rect m4 [expr {$rb-0.4}] [expr {$yr-0.4}] [expr {$xe+0.4}] [expr {$yr+0.4}]
     rect m4 [expr {$xe-0.4}] $yr [expr {$xe+0.4}] $ye
-    # cascode units in two rows about the out strap: lower upright, upper flipped
-    set nc [expr {($ncas+1)/2}]; set nu [expr {$ncas-$nc}]
-    set Yc 8.4; set Yu [expr {$Yc+6.66}]; set Yo [expr {($Yc+$Yu)/2}]   ;# the rows share a ring side
-    set xc {}
-    for {set j 0} {$j < $nc} {incr j} {
-        set x [expr {($j - ($nc-1)/2.0)*$PXC}]
-        lappend xc $x
-        place npn13G2 $x $Yc
-        rect m1 [expr {$x-0.15}] [expr {$Yc+1.02}] [expr {$x+0.15}] $Yo        ;# C up to the C above
-        rect m2 [expr {$x-0.4}] [expr {$YM}] [expr {$x+0.4}] $Yc              ;# E to mid bus
-        if {$j < $nu} {
-            place npn13G2 $x $Yu v
-            rect m1 [expr {$x-0.15}] $Yo [expr {$x+0.15}] [expr {$Yu-1.02}]
-        }
+    # out: strap along the top of the lower common-base row, the upper row's C down to it
+    rect m1 [expr {$xa-0.975}] [expr {$YC+1.02}] [expr {$xb+0.975}] [expr {$YC+1.26}]
+    if {$stack == 2} {
+        foreach x $xi { rect m1 [expr {$x+0.6}] [expr {$YC+1.02}] [expr {$x+0.8}] [expr {$YU-1.02}] }
     }
-    set c0 [lindex $xc 0]; set c1 [lindex $xc end]
-    rect m1 [expr {$c0-0.975}] [expr {$Yc+1.02}] [expr {$c1+0.975}] [expr {$Yc+1.26}]  ;# out strap
-    pin out m1 $c0 $Yo
-    # mid: emitter bars of both rows joined at both ends
-    set xR [expr {$c1+4.35}]; set xL [expr {$c0-4.35}]; set xV [expr {$xR+2.0}]
-    foreach y [list $Yc $Yu] {
-        rect m2 [expr {$xL-0.4}] [expr {$y-0.4}] [expr {$xR+0.4}] [expr {$y+0.4}]
+    pin out m1 $xa [expr {$YC+1.14}]
+    # vcc: base bars of the common-base rows, joined on Metal3 at the right
+    set xV [expr {$xb+4.0}]; set yV [expr {$YC-1.13}]
+    rect m1 [expr {$xa-0.925}] [expr {$YC-1.25}] [expr {$xV+0.3}] [expr {$YC-1.01}]
+    via $xV $yV {via1 via2} 0.6
+    if {$stack == 2} {
+        rect m1 [expr {$xa-0.925}] [expr {$YU+1.01}] [expr {$xV+0.3}] [expr {$YU+1.25}]
+        via $xV [expr {$YU+1.13}] {via1 via2} 0.6
+        rect m3 [expr {$xV-0.4}] [expr {$yV-0.3}] [expr {$xV+0.4}] [expr {$YU+1.43}]
     }
-    rect m2 [expr {$xL-0.4}] [expr {$Yc-0.5}] [expr {$xL+0.4}] [expr {$Yu+0.5}]
-    rect m2 [expr {$xR-0.4}] [expr {$Yc-0.5}] [expr {$xR+0.4}] [expr {$Yu+0.5}]
-    # vcc: base bars of both rows, joined on Metal3 at the right
-    rect m1 [expr {$c0-0.925}] [expr {$Yc-1.25}] [expr {$xV+0.3}] [expr {$Yc-1.01}]
-    rect m1 [expr {$c0-0.925}] [expr {$Yu+1.01}] [expr {$xV+0.3}] [expr {$Yu+1.25}]
-    via $xV [expr {$Yc-1.13}] {via1 via2} 0.6
-    via $xV [expr {$Yu+1.13}] {via1 via2} 0.6
-    rect m3 [expr {$xV-0.4}] [expr {$Yc-1.43}] [expr {$xV+0.4}] [expr {$Yu+1.43}]
-    pin vcc m3 $xV $Yo
+    pin vcc m3 $xV $yV
     # Cbase, vcc (top plate) to gnd, right of the rows
     set cap [device cap_cmim {w 36 l 36 wmax 36 lmax 36}]
     set xcap [expr {$x1 + 3.35 + 3 + 18.6 + 5}]; set ycap 2.0
     place $cap $xcap $ycap
     set xv5 [expr {$xcap-18.6-2.5}]
-    rect m3 [expr {$xV-0.4}] [expr {$Yo-0.4}] [expr {$xv5+0.4}] [expr {$Yo+0.4}]
-    via $xv5 $Yo {via3 via4} 0.6
-    rect m5 [expr {$xv5-1.0}] [expr {$Yo-1.0}] [expr {$xv5+1.0}] [expr {$Yo+1.0}]
-    via $xv5 $Yo via5 1.0
-    rect metal6 [expr {$xv5-1.5}] [expr {$Yo-1.5}] [expr {$xcap-15}] [expr {$Yo+1.5}]
+    rect m3 [expr {$xV-0.4}] [expr {$yV-0.4}] [expr {$xv5+0.4}] [expr {$yV+0.4}]
+    via $xv5 $yV {via3 via4} 0.6
+    rect m5 [expr {$xv5-1.0}] [expr {$yV-1.0}] [expr {$xv5+1.0}] [expr {$yV+1.0}]
+    via $xv5 $yV via5 1.0
+    rect metal6 [expr {$xv5-1.5}] [expr {$yV-1.5}] [expr {$xcap-15}] [expr {$yV+1.5}]
     set xg5 [expr {$xcap-20.8}]
     rect m2 [expr {$x1-0.4}] [expr {$YG-0.4}] [expr {$xg5+0.3}] [expr {$YG+0.4}]
     via $xg5 $YG {via2 via3 via4} 0.6
