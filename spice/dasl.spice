@@ -29,8 +29,8 @@ xbias ibias run run_b pbias mid24 mid77 buffer_mid vcc gnd ptat_bias
 * Shared fourth-order load, L1 and L2 from tools/load_design.py (see the note
 * in cells/dual_band_load.sch)
 xload load mid vcc gnd dual_band_load
-xl1 mid vcc coil l=64.91p
-xl2 load mid coil l=39.98p
+xl1 mid vcc coil l=62.94p
+xl2 load mid coil l=38.81p
 
 * Output buffer with its peaking coil, and the series coil of the output
 * match (295 pH against the buffer's 70 fF Cout)
