@@ -38,11 +38,11 @@ build/netlist/%.spice: cells/%.sch
 
 test: netlists layout pytest model-test signoff
 
-# The drawn core (cascode24, cascode77, bias_switch), one GDS each in build/gds
+# The drawn core (cascode24, cascode77, bias_switch, output_buffer), one GDS each in build/gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-LAYOUT_GDS := build/gds/cascode24.gds build/gds/cascode77.gds build/gds/bias_switch.gds
+LAYOUT_GDS := build/gds/cascode24.gds build/gds/cascode77.gds build/gds/bias_switch.gds build/gds/output_buffer.gds
 
 layout: $(LAYOUT_GDS)
 

@@ -117,25 +117,25 @@ C {lab_pin.sym} -20 1520 0 0 {name=l66 lab=pbias}
 C {lab_pin.sym} 20 1490 0 1 {name=l67 lab=vcc}
 C {lab_pin.sym} 20 1520 0 1 {name=l68 lab=vcc}
 T {two pbias units, 40 uA} 60 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1520 0 0 {name=Msense model=sg13_hv_nmos spiceprefix=X m=1 w=80u l=1u ng=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1520 0 0 {name=Msense model=sg13_hv_nmos spiceprefix=X m=1 w=80u l=1u ng=2}
 C {lab_pin.sym} 440 1490 0 1 {name=l69 lab=sense}
 C {lab_pin.sym} 400 1520 0 0 {name=l70 lab=sense}
 C {lab_pin.sym} 440 1550 0 1 {name=l71 lab=gnd}
 C {lab_pin.sym} 440 1520 0 1 {name=l72 lab=gnd}
 T {diode at the density of Mgain} 480 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1520 0 0 {name=Mgain model=sg13_hv_nmos spiceprefix=X m=1 w=240u l=1u ng=24}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1520 0 0 {name=Mgain model=sg13_hv_nmos spiceprefix=X m=1 w=240u l=1u ng=6}
 C {lab_pin.sym} 860 1490 0 1 {name=l73 lab=gate}
 C {lab_pin.sym} 820 1520 0 0 {name=l74 lab=sense}
 C {lab_pin.sym} 860 1550 0 1 {name=l75 lab=gnd}
 C {lab_pin.sym} 860 1520 0 1 {name=l76 lab=gnd}
 T {times 3, 120 uA} 900 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1520 0 0 {name=Mdiode model=sg13_hv_pmos spiceprefix=X m=1 w=120u l=1u ng=24}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1520 0 0 {name=Mdiode model=sg13_hv_pmos spiceprefix=X m=1 w=120u l=1u ng=3}
 C {lab_pin.sym} 1280 1550 0 1 {name=l77 lab=gate}
 C {lab_pin.sym} 1240 1520 0 0 {name=l78 lab=gate}
 C {lab_pin.sym} 1280 1490 0 1 {name=l79 lab=vcc}
 C {lab_pin.sym} 1280 1520 0 1 {name=l80 lab=vcc}
 T {local diode so that pbias carries no large gate} 1320 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1680 0 0 {name=Mmirror model=sg13_hv_pmos spiceprefix=X m=1 w=1320u l=1u ng=264}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1680 0 0 {name=Mmirror model=sg13_hv_pmos spiceprefix=X m=1 w=1320u l=1u ng=33}
 C {lab_pin.sym} 20 1710 0 1 {name=l81 lab=rbias}
 C {lab_pin.sym} -20 1680 0 0 {name=l82 lab=gate}
 C {lab_pin.sym} 20 1650 0 1 {name=l83 lab=vcc}

@@ -1,4 +1,4 @@
-# DASL drawn core: cascode24, cascode77 and bias_switch, one GDS each in build/gds.
+# DASL drawn core: cascode24, cascode77, bias_switch and output_buffer, one GDS each in build/gds.
 # Run from the project root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dasl_core.tcl
 # Units are um. npn13G2 is the kit's fixed cell; rppd, cap_cmim and the MOS come from Magic's generators.
@@ -8,6 +8,17 @@ set rows(cascode77) {8 8 2}
 set rows(cascode24) {5 10 2}
 set nrref(cascode77) 8
 set nrref(cascode24) 5
+# Output buffer: {common-emitter common-base reference} units, and its MOS
+# rows (name type w(finger) l nf S D G, see the bias switch)
+set rows(output_buffer) {5 5 2}
+set buffer_mos {
+    Mmirror   p 40 1 33  vcc rbias gate
+    Mdiode    p 40 1 3   vcc gate gate
+    Msample   p 5 1 8    vcc sense pbias
+    Msense    n 40 1 2   gnd sense sense
+    Mgain     n 40 1 6   gnd gate sense
+    Mdetect   n 10 0.5 4 gnd off rbase
+}
 set PX 6.7      ;# npn13G2 pitch in the input row (pSD boxes abut, substrate taps between)
 set PXC 5.8     ;# in the cascode rows (rings shared, shorter load-node strap)
 set out_dir build/gds
@@ -15,9 +26,11 @@ set out_dir build/gds
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
-# ---- drawing helpers
+# ---- drawing helpers; org shifts everything drawn
+set org {0 0}
 proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    lassign $::org dx dy
+    box values [expr {min($x1,$x2)+$dx}] [expr {min($y1,$y2)+$dy}] [expr {max($x1,$x2)+$dx}] [expr {max($y1,$y2)+$dy}]
     paint $layer
 }
 # a via (or a stack of them) centred on x y, s wide
@@ -25,10 +38,13 @@ proc via {x y types {s 0.5}} {
     foreach t $types { rect $t [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$s/2}] [expr {$y+$s/2}] }
 }
 proc pin {name layer x y} {
-    box values $x $y $x $y
+    lassign $::org dx dy
+    box values [expr {$x+$dx}] [expr {$y+$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
     label $name c $layer
 }
 proc place {cell x y {orient 0}} {
+    lassign $::org dx dy
+    set x [expr {$x+$dx}]; set y [expr {$y+$dy}]
     box values $x $y $x $y
     if {$orient eq "v"} { getcell $cell v child 0 0 parent $x $y } else { getcell $cell child 0 0 parent $x $y }
 }
@@ -41,9 +57,10 @@ proc device {gen params} {
     set def [instance list celldef tmpinst]
     select cell tmpinst; delete; select clear
     if {$gen eq "rppd"} {       ;# EXTBlock (111/0) over the body and heads, which Magic leaves out
+        set w [dict get $params w]; set l [dict get $params l]
         set here [cellname list self]
         load $def
-        box values -0.68 -5.31 0.68 5.31
+        box values [expr {-$w/2.0-0.18}] [expr {-$l/2.0-0.61}] [expr {$w/2.0+0.18}] [expr {$l/2.0+0.61}]
         units internal; property MASKHINTS_EXTBLOCK [box values]; units microns
         load $here
     }
@@ -197,7 +214,7 @@ proc cascode {name} {
     gds write $out_dir/$name.gds
 }
 
-# ---- bias_switch: MOS rows in one column; S/D bars (Metal2) run left to Metal3 net
+# ---- MOS rows in one column; S/D bars (Metal2) run left to Metal3 net
 # tracks, gates right to theirs; Metal4 joins a net's two tracks.
 # name type w(finger) l nf S D G. Every finger is a device of its own in the
 # extracted netlist, and 200 fingers of 5 um made the two switches most of
@@ -217,10 +234,35 @@ set mos {
 set tracksL {in pbias vcc bias gate sense pgate gnd}
 set tracksR {gate sense pgate en en_b}
 
-proc bias_switch {} {
-    global mos tracksL tracksR made out_dir tl tr span
-    array unset made; array unset span
-    load bias_switch
+# a via2 onto a net's track; each track spans only its own connections
+proc tap {side n y} {
+    global tl tr span
+    set x [expr {$side eq "L" ? $tl($n) : $tr($n)}]
+    via $x $y via2 0.6
+    lappend span($side,$n) $y
+}
+# a Metal4 feed from x y onto a net's track, in the coordinates of org
+proc feed {side n x y} {
+    global tl tr span org
+    set xt [expr {($side eq "L" ? $tl($n) : $tr($n)) - [lindex $org 0]}]
+    rect m4 [expr {min($x,$xt)-0.3}] [expr {$y-0.3}] [expr {max($x,$xt)+0.3}] [expr {$y+0.3}]
+    via $xt $y via3 0.6
+    lappend span($side,$n) [expr {$y + [lindex $org 1]}]
+}
+
+# the rows from y = 0 down, with their ties and the joins above them;
+# returns the y of the bottom tie
+proc mos_rows {mos tracksL tracksR} {
+    global tl tr span XM
+    array unset span; array unset tl; array unset tr
+    # A pmos row over 36 um wide is split into rows of nearly equal fingers,
+    # so that its middle stays within 20 um of a side tie (LU.a)
+    set rows {}
+    foreach {name type w l nf s d g} $mos {
+        set k [expr {$type eq "p" ? int(ceil($nf*($l + 0.38)/36.0)) : 1}]
+        for {set i 0} {$i < $k} {incr i} { lappend rows $name $type $w $l [expr {($nf + $i)/$k}] $s $d $g }
+    }
+    set mos $rows
     # Ties span 2 XM = 0.34 n - 0.02 (see the side ties), enough for the
     # widest row and its right-hand side tie
     set widest 0
@@ -228,13 +270,6 @@ proc bias_switch {} {
     set XM [expr {(0.34*ceil(($widest + 2.42)/0.34) - 0.02)/2.0}]
     set i 0; foreach n $tracksL { set tl($n) [expr {-$XM-3-1.6*$i}]; incr i }
     set i 0; foreach n $tracksR { set tr($n) [expr {$XM+3+1.6*$i}]; incr i }
-    # a via2 onto a net's track; each track spans only its own connections
-    proc tap {side n y} {
-        global tl tr span
-        set x [expr {$side eq "L" ? $tl($n) : $tr($n)}]
-        via $x $y via2 0.6
-        lappend span($side,$n) $y
-    }
     set y 0; set prev {}; set top 3.0
     foreach {name type w l nf s d g} $mos {
         if {$prev eq "p" && $type eq "n"} {      ;# well ties between the P and N rows
@@ -305,12 +340,33 @@ proc bias_switch {} {
     tap L gnd $bot
     # join the nets that have a track on each side, above the rows
     set yj [expr {$top+1.5}]
-    foreach n {gate sense pgate} {
+    foreach n $tracksR {
+        if {$n ni $tracksL} continue
         via $tl($n) $yj via3 0.6; via $tr($n) $yj via3 0.6
         lappend span(L,$n) $yj; lappend span(R,$n) $yj
         rect m4 [expr {$tl($n)-0.3}] [expr {$yj-0.3}] [expr {$tr($n)+0.3}] [expr {$yj+0.3}]
         set yj [expr {$yj+1.2}]
     }
+    return $bot
+}
+
+# the tracks, each from its lowest to its highest connection
+proc mos_tracks {} {
+    global tl tr span
+    foreach key [array names span] {
+        lassign [split $key ,] side n
+        set ys [lsort -real $span($key)]
+        set x [expr {$side eq "L" ? $tl($n) : $tr($n)}]
+        set hi [expr {max([lindex $ys end], [lindex $ys 0]+1.5)}]
+        rect m3 [expr {$x-0.4}] [expr {[lindex $ys 0]-0.4}] [expr {$x+0.4}] [expr {$hi+0.4}]
+    }
+}
+
+proc bias_switch {} {
+    global mos tracksL tracksR made out_dir tl tr span
+    array unset made
+    load bias_switch
+    set bot [mos_rows $mos $tracksL $tracksR]
     # Cbias, bias (top plate) to gnd, left of the tracks
     set cap [device cap_cmim {w 30 l 30}]
     set xcap [expr {$tl([lindex $tracksL end]) - 3 - 4 - 15.6}]; set ycap [expr {$bot + 16}]
@@ -326,18 +382,261 @@ proc bias_switch {} {
     rect m4 [expr {$xv5-0.3}] [expr {$yg-0.3}] $tl(gnd) [expr {$yg+0.3}]
     via $xv5 $yg via4 0.6
     rect m5 [expr {$xcap+15}] [expr {$yg-0.4}] [expr {$xv5+0.3}] [expr {$yg+0.4}]
-    # the tracks, each from its lowest to its highest connection, and the ports on them
-    foreach key [array names span] {
-        lassign [split $key ,] side n
-        set ys [lsort -real $span($key)]
-        set x [expr {$side eq "L" ? $tl($n) : $tr($n)}]
-        set hi [expr {max([lindex $ys end], [lindex $ys 0]+1.5)}]
-        rect m3 [expr {$x-0.4}] [expr {[lindex $ys 0]-0.4}] [expr {$x+0.4}] [expr {$hi+0.4}]
-    }
+    mos_tracks
     foreach n {bias in pbias vcc gnd} { pin $n m3 $tl($n) [expr {[lindex [lsort -real $span(L,$n)] 0]+1.0}] }
     foreach n {en en_b} { pin $n m3 $tr($n) [expr {[lindex [lsort -real $span(R,$n)] 0]+1.0}] }
     select top cell
     gds write $out_dir/bias_switch.gds
+}
+
+# ---- output_buffer: the npn rows and their passives on top of a MOS column
+# like the bias switch's. Local origin of the top part: centre of the
+# common-emitter row. The coils (peaking, match) are outside.
+proc output_buffer {} {
+    global rows buffer_mos PX made out_dir tl tr span org
+    lassign $rows(output_buffer) nout ncas nref
+    array unset made
+    load output_buffer
+    set org {0 0}
+    set bot [mos_rows $buffer_mos {rbias vcc gate sense off gnd} {gate sense pbias rbase}]
+    # the top part right of the column's outermost track
+    set OX [expr {$tl(gnd)+37.0}]; set OY 58.0
+    set org [list $OX $OY]
+
+    # common-emitter row: dummy, units, references, units, dummy
+    set nl [expr {$nout/2}]
+    set kinds [concat D [lrepeat $nl O] [lrepeat $nref R] [lrepeat [expr {$nout-$nl}] O] D]
+    set n0 [llength $kinds]
+    set YM 4.6; set YIN -4.4; set YG -5.8; set Yc 8.4
+    set xs {}; set xo {}; set xr {}
+    for {set i 0} {$i < $n0} {incr i} {
+        set x [expr {($i - ($n0-1)/2.0)*$PX}]
+        lappend xs $x
+        place npn13G2 $x 0
+        if {$i} { subtap [expr {$x-3.35}] 0.025 }
+        switch [lindex $kinds $i] { O {lappend xo $x} R {lappend xr $x} }
+    }
+    set x0 [lindex $xs 0]; set x1 [lindex $xs end]
+    set xa [lindex $xo 0]; set xb [lindex $xo end]
+    set xl [lindex $xo [expr {$nl-1}]]; set xr1 [lindex $xo $nl]
+    set ra [lindex $xr 0]; set rb [lindex $xr end]
+    # common-base row, one unit over each common-emitter unit
+    if {$ncas == $nout} { set xc $xo } else {
+        set xc {}
+        for {set j 0} {$j < $ncas} {incr j} { lappend xc [expr {($j - ($ncas-1)/2.0)*$PX}] }
+    }
+    set prevx {}
+    foreach x $xc {
+        place npn13G2 $x $Yc
+        if {$prevx ne {} && abs($x-$prevx-$PX) < 0.01} { subtap [expr {$x-3.35}] [expr {$Yc+0.025}] }
+        set prevx $x
+    }
+    set c0 [lindex $xc 0]; set c1 [lindex $xc end]
+
+    # mid: collectors up to the bus, emitters of the row above down to it
+    foreach x $xo {
+        rect m1 [expr {$x-0.3}] 1.02 [expr {$x+0.3}] [expr {$YM+0.3}]
+        via $x $YM via1 0.6
+        via $x 0 via2 0.5
+    }
+    foreach x $xc { rect m2 [expr {$x-0.4}] $YM [expr {$x+0.4}] $Yc }
+    rect m2 [expr {min($xa,$c0)-0.4}] [expr {$YM-0.4}] [expr {max($xb,$c1)+0.4}] [expr {$YM+0.4}]
+    pin mid m2 [expr {$xa+1.5}] $YM
+    rect m3 [expr {$xa-0.6}] -0.6 [expr {$xb+0.6}] 0.6                           ;# emitter strap
+    # base: each half on Metal1, joined on Metal3 under the references
+    rect m1 [expr {$xa-0.925}] -1.25 [expr {$xl+0.925}] -1.01
+    rect m1 [expr {$xr1-0.925}] -1.25 [expr {$xb+0.925}] -1.01
+    foreach x [list $xl $xr1] {
+        rect m1 [expr {$x-0.3}] -1.25 [expr {$x+0.3}] [expr {$YIN-0.3}]
+        via $x $YIN {via1 via2} 0.6
+    }
+    rect m3 [expr {$xl-0.4}] [expr {$YIN-0.4}] [expr {$xr1+0.4}] [expr {$YIN+0.4}]
+    # dummies: C, B, E tied on Metal1 to the substrate taps and the gnd bus
+    foreach x [list $x0 $x1] {
+        rect m1 [expr {$x-3.55}] -1.26 [expr {$x+3.55}] 1.26
+        rect m1 [expr {$x-0.3}] -1.26 [expr {$x+0.3}] [expr {$YG-0.3}]
+        via $x $YG via1 0.6
+    }
+    # col: collectors joined on Metal1 over the row; vcc: bases joined below it
+    rect m1 [expr {$c0-0.975}] [expr {$Yc+1.02}] [expr {$c1+0.975}] [expr {$Yc+1.26}]
+    set xvl [expr {$x0-2.0}]
+    # references: C, B, E joined; rbias up from the C bar, remit and rbase down
+    rect m1 [expr {$ra-0.975}] 1.02 [expr {$rb+0.975}] 1.26
+    rect m1 [expr {$ra-0.925}] -1.25 [expr {$rb+0.925}] -1.01
+    rect m2 [expr {$ra-0.5}] -0.5 [expr {$rb+0.5}] 0.5
+    set xE [expr {$ra-0.9}]; set xB [expr {($ra+$rb)/2.0}]; set xR [expr {$rb+0.9}]
+    rect m1 [expr {$xB-0.3}] 1.02 [expr {$xB+0.3}] 2.3
+    via $xB 1.95 {via1 via2 via3} 0.5
+    rect m2 [expr {$xE-0.3}] -2.2 [expr {$xE+0.3}] -0.5
+    via $xE -1.95 {via2 via3} 0.5
+    rect m1 [expr {$xR-0.3}] -2.3 [expr {$xR+0.3}] -1.01
+    via $xR -1.95 {via1 via2 via3} 0.5
+
+    # Rref_base under rbase, Rfeed beside it; their lower ends are rbias
+    set rref [device rppd {w 1 l 9.46 bar 0}]
+    set rfeed [device rppd {w 1 l 3.62 bar 0}]
+    set xF [expr {$xR-3.12}]
+    set yRb [expr {-7.3-5.72}]; set ylow [expr {$yRb-4.97}]
+    place $rref $xR $yRb
+    place $rfeed $xF [expr {$ylow+2.05}]
+    set yFt [expr {$ylow+4.1}]
+    via $xR [expr {$yRb+4.97}] {via2 via3} 0.5
+    jump $xF $xR $ylow
+    set xj [expr {($xF+$xR)/2}]
+    via $xj $ylow {via2 via3} 0.5
+    rect m4 [expr {$xB-0.4}] [expr {$ylow-0.3}] [expr {$xj+0.3}] [expr {$ylow+0.3}]
+    # base down to Rfeed, Mhold and the bottom plate of Cin
+    rect m3 [expr {$xF-0.3}] [expr {$YIN}] [expr {$xF+0.3}] $yFt
+    via $xF $yFt via2 0.5
+    set cin [device cap_cmim {w 20 l 20}]
+    set xcin [expr {$xR+1.06+1.1+10.6}]; set ycin [expr {-7.3-10.6}]
+    place $cin $xcin $ycin
+    set yb5 -10.5
+    via $xF $yb5 {via3 via4} 0.6
+    rect m5 [expr {$xF-0.5}] [expr {$yb5-0.5}] [expr {$xcin-10.0}] [expr {$yb5+0.5}]
+    rect metal6 [expr {$xcin+8}] [expr {$ycin-1.5}] [expr {$xcin+14}] [expr {$ycin+1.5}]
+    pin in metal6 [expr {$xcin+12.5}] $ycin
+    # Mhold between the remit and rbias lines, source up to the gnd bus
+    set xh [expr {$xE+2.3}]; set yh -11.5
+    place [device sg13_hv_nmos {w 4 l 0.45 nf 1 conn_gates 1 viagate 0 guard 0}] $xh $yh
+    set xhs [expr {$xh-0.415}]; set xhd [expr {$xh+0.415}]
+    rect m2 [expr {$xhs-0.1}] $yh [expr {$xhs+0.1}] $YG
+    rect m2 [expr {$xhd-0.1}] [expr {$yh-0.2}] $xF [expr {$yh+0.2}]
+    via $xF $yh via2 0.5
+    set xhg [expr {$xh-1.2}]
+    rect m1 [expr {$xhg-0.3}] [expr {$yh+2.14}] [expr {$xh+0.6}] [expr {$yh+2.30}]
+    rect m1 [expr {$xhg-0.3}] [expr {$yh-2.30}] [expr {$xh+0.6}] [expr {$yh-2.14}]
+    rect m1 [expr {$xhg-0.3}] [expr {$yh-2.30}] [expr {$xhg+0.3}] [expr {$yh+2.30}]
+    via $xhg $yh {via1 via2 via3 via4} 0.6
+    rect psc [expr {$xh-0.9}] [expr {$yh-3.9}] [expr {$xh+0.9}] [expr {$yh-3.1}]
+    via $xhs [expr {$yh-3.5}] via1 0.4
+    rect m2 [expr {$xhs-0.2}] [expr {$yh-3.7}] [expr {$xhs+0.2}] $yh
+
+    # Remit left of Mhold, from the emitter strap; gnd end up to the gnd bus
+    set remit [device rsil {w 20 l 7.3 bar 0 res_diff_spacing 0.6 end_spacing 0.6}]
+    set xre [expr {$xE-1.0-10.56}]; set yre [expr {-7.3-4.56}]
+    place $remit $xre $yre
+    set xd [expr {max($xa, $xre)}]
+    rect m3 [expr {$xd-0.4}] 0 [expr {$xd+0.4}] [expr {$yre+3.85}]
+    via $xd [expr {$yre+3.85}] via2 0.6
+    set xrg [expr {$xre-10.56-1.3}]
+    rect m2 [expr {$xrg-0.4}] [expr {$yre-3.85-0.145}] [expr {$xre-9}] [expr {$yre-3.85+0.145}]
+    rect m2 [expr {$xrg-0.4}] [expr {$yre-3.85-0.145}] [expr {$xrg+0.4}] $YG
+    set xgt [expr {$tl(gnd)-$OX}]
+    rect m2 [expr {$xgt-0.4}] [expr {$YG-0.4}] [expr {$x1+0.4}] [expr {$YG+0.4}] ;# gnd bus
+    via $xgt $YG via2 0.6
+    lappend span(L,gnd) [expr {$YG+$OY}]
+
+    # Rref_emit under remit, gnd end out to the gnd track
+    set rrem [device rsil {w 8 l 7.32 bar 0 res_diff_spacing 0.6 end_spacing 0.6}]
+    set yee [expr {-19.7-4.57}]
+    place $rrem $xE $yee
+    via $xE [expr {$yee+3.86}] {via2 via3} 0.5
+    rect m4 [expr {$xE-0.4}] -1.95 [expr {$xE+0.4}] [expr {$yee+3.86}]
+    set yeg [expr {$yee-3.86}]
+    rect m2 [expr {$xgt-0.4}] [expr {$yeg-0.145}] [expr {$xE+3.5}] [expr {$yeg+0.145}]
+    via $xgt $yeg via2 0.6
+    lappend span(L,gnd) [expr {$yeg+$OY}]
+
+    # Cref, rbias (top plate) to gnd, left of Rref_emit
+    set cref [device cap_cmim {w 20 l 20}]
+    set xcr [expr {$xE-4.56-1.0-10.6}]; set ycr [expr {-17.5-10.6}]
+    place $cref $xcr $ycr
+    set xv5 [expr {$xcr+10.6+2.5}]
+    rect m4 [expr {$xv5-0.3}] [expr {$ycr-0.3}] [expr {$xB+0.4}] [expr {$ycr+0.3}]
+    via $xv5 $ycr via4 0.6
+    rect m5 [expr {$xv5-1.0}] [expr {$ycr-1.0}] [expr {$xv5+1.0}] [expr {$ycr+1.0}]
+    via $xv5 $ycr via5 1.0
+    rect metal6 [expr {$xcr+7}] [expr {$ycr-1.5}] [expr {$xv5+1.5}] [expr {$ycr+1.5}]
+    set ycg [expr {$ycr-8}]
+    via $xgt $ycg {via3 via4} 0.6
+    lappend span(L,gnd) [expr {$ycg+$OY}]
+    rect m5 [expr {$xgt-0.4}] [expr {$ycg-0.4}] [expr {$xcr-10.0}] [expr {$ycg+0.4}]
+
+    # the column's nets: vcc at the left, rbias and rbase from their lines
+    set yfeed [expr {min($ycr-10.6, $ycin-10.6) - 2.0}]
+    rect m1 [expr {$xvl-0.3}] [expr {$Yc-1.25}] [expr {$c1+0.925}] [expr {$Yc-1.01}]
+    via $xvl [expr {$Yc-1.13}] {via1 via2 via3} 0.6
+    rect m4 [expr {$xvl-0.3}] [expr {$Yc-1.13}] [expr {$xvl+0.3}] $yfeed
+    feed L vcc $xvl $yfeed
+    rect m4 [expr {$xB-0.4}] 1.95 [expr {$xB+0.4}] [expr {$yfeed-1.5}]
+    feed L rbias $xB [expr {$yfeed-1.5}]
+    rect m4 [expr {$xR-0.4}] -1.95 [expr {$xR+0.4}] [expr {$yfeed-3.0}]
+    feed R rbase $xR [expr {$yfeed-3.0}]
+    # off: Mhold's gate on Metal5 from its track
+    set xot [expr {$tl(off)-$OX}]
+    rect m5 [expr {$xot-0.3}] [expr {$yh-0.3}] [expr {$xhg+0.3}] [expr {$yh+0.3}]
+    via $xot $yh {via3 via4} 0.6
+    lappend span(L,off) [expr {$yh+$OY}]
+
+    # Cbase, vcc (top plate) to gnd, right of the rows
+    set cbase [device cap_cmim {w 20 l 20}]
+    set xcb [expr {$x1+3.35+3.3+10.6}]; set ycb $Yc
+    place $cbase $xcb $ycb
+    set xv5 [expr {$xcb-10.6-2.5}]; set yv [expr {$Yc-1.13}]
+    rect m1 [expr {$c1-0.3}] [expr {$Yc-1.25}] [expr {$xv5+0.3}] [expr {$Yc-1.01}]
+    via $xv5 $yv {via1 via2 via3 via4} 0.6
+    rect m5 [expr {$xv5-1.0}] [expr {$yv-1.0}] [expr {$xv5+1.0}] [expr {$yv+1.0}]
+    via $xv5 $yv via5 1.0
+    rect metal6 [expr {$xv5-1.5}] [expr {$yv-1.5}] [expr {$xcb-7}] [expr {$yv+1.5}]
+    set xg5 [expr {$xcb-4.0}]
+    rect m2 [expr {$x1-0.4}] [expr {$YG-0.4}] [expr {$xg5+0.3}] [expr {$YG+0.4}]
+    via $xg5 $YG {via2 via3 via4} 0.6
+    rect m5 [expr {$xg5-0.4}] [expr {$YG-0.4}] [expr {$xg5+0.4}] [expr {$ycb-10.0}]
+
+    # Rcol over the references, Cshunt and Rshunt to its right
+    set rcol [device rsil {w 4 l 15.93 bar 0 res_diff_spacing 0.6 end_spacing 0.6}]
+    set yrc [expr {$Yc+3.78+0.7+9.0}]
+    place $rcol $xB $yrc
+    set ycol [expr {$Yc+1.3}]
+    via $xB $ycol via1 0.5
+    rect m2 [expr {$xB-0.3}] $ycol [expr {$xB+0.3}] [expr {$yrc-8.165}]
+    pin col m2 $xB [expr {$ycol+1.0}]
+    rect m2 [expr {$xB-1.9}] [expr {$yrc+8.02}] [expr {$xB+1.9}] [expr {$yrc+8.31}]
+    pin rtop m2 $xB [expr {$yrc+8.165}]
+    set csh [device cap_cmim {w 11.5 l 11.5}]
+    set xcs [expr {$xB+2.56+1.0+6.35}]; set ycs [expr {$Yc+3.78+0.5+6.35}]
+    place $csh $xcs $ycs
+    via $xcs $ycol {via1 via2 via3 via4} 0.5
+    rect m5 [expr {$xcs-1.0}] [expr {$ycol-1.0}] [expr {$xcs+1.0}] [expr {$ycol+1.0}]
+    via $xcs $ycol via5 1.0
+    rect metal6 [expr {$xcs-1.5}] [expr {$ycol-1.5}] [expr {$xcs+1.5}] [expr {$ycs-3.0}]
+    set rsh [device rppd {w 1 l 7.45 bar 0}]
+    set xrs [expr {$xcs+6.35+1.0+1.06}]; set yrs [expr {$Yc+3.78+0.5+4.715}]
+    place $rsh $xrs $yrs
+    set yst [expr {$yrs+3.965}]; set ysb [expr {$yrs-3.965}]
+    via $xrs $yst {via2 via3 via4} 0.5
+    rect m5 [expr {$xcs+5.0}] [expr {$yst-0.4}] [expr {$xrs+0.4}] [expr {$yst+0.4}]
+    set xg6 [expr {$xcb-10.6-1.4}]
+    rect m2 [expr {$xrs-0.43}] [expr {$ysb-0.185}] [expr {$xg6+0.3}] [expr {$ysb+0.185}]
+    via $xg6 $ysb {via2 via3 via4} 0.6
+    rect m5 [expr {$xg6-0.4}] [expr {$ysb-0.4}] [expr {$xcb-10.0}] [expr {$ysb+0.4}]
+
+    # Cout, match (top plate) to out, above Cbase
+    set cout [device cap_cmim {w 6.78 l 6.78}]
+    set ycout [expr {$ycb+10.6+2.0+3.99}]
+    place $cout $xcb $ycout
+    rect metal6 [expr {$xcb-1.5}] $ycout [expr {$xcb+1.5}] [expr {$ycout+6.0}]
+    pin match metal6 $xcb [expr {$ycout+5.0}]
+    rect m5 [expr {$xcb+3.0}] [expr {$ycout-0.5}] [expr {$xcb+6.0}] [expr {$ycout+0.5}]
+    pin out m5 [expr {$xcb+5.5}] $ycout
+
+    # Rpullup left of the tracks: vcc at its top, off at its bottom
+    set org {0 0}
+    set rpu [device rppd {w 0.5 l 194 bar 0}]
+    set xpu [expr {$tl(gnd)-3.0}]; set ypu [expr {2.0-97.24}]
+    place $rpu $xpu $ypu
+    foreach {n y} [list vcc [expr {$ypu+97.24}] off [expr {$ypu-97.24}]] {
+        via $xpu $y {via2 via3} 0.5
+        rect m4 [expr {$xpu-0.3}] [expr {$y-0.3}] [expr {$tl($n)+0.3}] [expr {$y+0.3}]
+        via $tl($n) $y via3 0.6
+        lappend span(L,$n) $y
+    }
+    mos_tracks
+    foreach n {vcc gnd} { pin $n m3 $tl($n) [expr {[lindex [lsort -real $span(L,$n)] 0]+1.0}] }
+    pin pbias m3 $tr(pbias) [expr {[lindex [lsort -real $span(R,pbias)] 0]+1.0}]
+    select top cell
+    gds write $out_dir/output_buffer.gds
 }
 
 if {[catch {
@@ -345,5 +644,6 @@ if {[catch {
     cascode cascode77
     cascode cascode24
     bias_switch
+    output_buffer
 } err]} { puts stderr "layout/dasl_core.tcl: $err"; exit 1 }
 quit -noprompt

@@ -97,7 +97,7 @@ Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf cells: cascode24, cascode77, bias_switch, band_decode, ptat_bias, dual_band_load, output_buffer |
-| layout/ | the Magic script that draws the core (cascode24, cascode77, bias_switch) |
+| layout/ | the Magic script that draws the core (cascode24, cascode77, bias_switch, output_buffer) |
 | spice/ | hand-written levels above them (dasl_core, dasl), the coil model and the mixer input model |
 | benches/ | ngspice decks of every row of the specification, the load probe, the PTAT loop gain, and the crossing corners |
 | model/ | the real-number SystemVerilog model, its self-checking testbench and the tone sweep that the model bench runs |
