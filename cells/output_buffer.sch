@@ -77,7 +77,7 @@ C {sg13g2_pr/rsil.sym} 1260 720 0 0 {name=Remit model=rsil spiceprefix=X b=0 m=1
 C {lab_pin.sym} 1260 690 0 1 {name=l45 lab=emit}
 C {lab_pin.sym} 1260 750 0 1 {name=l46 lab=gnd}
 T {3 ohm light degeneration, wide for the current density} 1320 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=Rcol model=rsil spiceprefix=X b=0 m=1 body=gnd w=4e-6 l=15.93e-6}
+C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=Rcol model=rsil spiceprefix=X b=0 m=1 body=gnd w=4e-6 l=7.97e-6}
 C {lab_pin.sym} 0 850 0 1 {name=l47 lab=col}
 C {lab_pin.sym} 0 910 0 1 {name=l48 lab=rtop}
 T {30 ohm in series with the peaking coil, a small drop keeps the common-base device out of saturation at ss_hot} 60 870 0 0 0.2 0.2 {}

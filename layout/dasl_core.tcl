@@ -588,15 +588,16 @@ proc output_buffer {} {
     rect m5 [expr {$xg5-0.4}] [expr {$YG-0.4}] [expr {$xg5+0.4}] [expr {$ycb-10.0}]
 
     # Rcol over the references, Cshunt and Rshunt to its right
-    set rcol [device rsil {w 4 l 15.93 bar 0 res_diff_spacing 0.6 end_spacing 0.6}]
-    set yrc [expr {$Yc+3.78+0.7+9.0}]
-    place $rcol $xB $yrc
+    set lrc 7.97; set hrc [expr {$lrc/2.0+0.2}]            ;# Rcol 15 ohm, ends hrc from its centre
+    set rcol [device rsil [list w 4 l $lrc bar 0 res_diff_spacing 0.6 end_spacing 0.6]]
     set ycol [expr {$Yc+1.3}]
+    set yrc [expr {$ycol+4.015+$hrc}]
+    place $rcol $xB $yrc
     via $xB $ycol via1 0.5
-    rect m2 [expr {$xB-0.3}] $ycol [expr {$xB+0.3}] [expr {$yrc-8.165}]
+    rect m2 [expr {$xB-0.3}] $ycol [expr {$xB+0.3}] [expr {$yrc-$hrc}]
     pin col m2 $xB [expr {$ycol+1.0}]
-    rect m2 [expr {$xB-1.9}] [expr {$yrc+8.02}] [expr {$xB+1.9}] [expr {$yrc+8.31}]
-    pin rtop m2 $xB [expr {$yrc+8.165}]
+    rect m2 [expr {$xB-1.9}] [expr {$yrc+$hrc-0.145}] [expr {$xB+1.9}] [expr {$yrc+$hrc+0.145}]
+    pin rtop m2 $xB [expr {$yrc+$hrc}]
     set csh [device cap_cmim {w 11.5 l 11.5}]
     set xcs [expr {$xB+2.56+1.0+6.35}]; set ycs [expr {$Yc+3.78+0.5+6.35}]
     place $csh $xcs $ycs

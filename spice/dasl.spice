@@ -29,14 +29,14 @@ xbias ibias run run_b pbias mid24 mid77 buffer_mid vcc gnd ptat_bias
 * Shared fourth-order load, L1 and L2 from tools/load_design.py (see the note
 * in cells/dual_band_load.sch)
 xload load mid vcc gnd dual_band_load
-xl1 mid vcc coil l=62.94p
-xl2 load mid coil l=38.81p
+xl1 mid vcc coil l=55.61p
+xl2 load mid coil l=34.76p
 
 * Output buffer with its peaking coil, and the series coil of the output
 * match (295 pH against the buffer's 70 fF Cout)
 xbuffer load col rtop match rfout buffer_mid pbias vcc gnd output_buffer
-xlpeak rtop vcc coil l=450p
-xlmatch col match coil l=295p
+xlpeak rtop vcc coil l=240p
+xlmatch col match coil l=300p
 
 * Supply decoupling, half of it damped by a series resistor against the
 * bond-wire resonance near 1.5 GHz
