@@ -12,12 +12,12 @@ C {iopin.sym} -300 -320 0 0 {name=p5 lab=pbias}
 C {iopin.sym} -300 -280 0 0 {name=p6 lab=vcc}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=gnd}
 T {reference current source} 0 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=Mmirror model=sg13_hv_pmos spiceprefix=X w=1000u l=1u ng=25 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=Mmirror model=sg13_hv_pmos spiceprefix=X w=1200u l=1u ng=30 m=1}
 C {lab_pin.sym} 20 130 0 1 {name=l8 lab=vcc}
 C {lab_pin.sym} -20 160 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 20 190 0 1 {name=l10 lab=bias}
 C {lab_pin.sym} 20 160 0 1 {name=l11 lab=vcc}
-T {50 units of 20 uA give 1 mA, one device so that its mismatch scales with area, drawn in 40 um fingers} 60 150 0 0 0.2 0.2 {}
+T {60 units of 20 uA give 1.2 mA, one device so that its mismatch scales with area, drawn in 40 um fingers} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 160 0 0 {name=Cbias model=cap_cmim spiceprefix=X w=30e-6 l=30e-6 m=1}
 C {lab_pin.sym} 420 130 0 1 {name=l12 lab=bias}
 C {lab_pin.sym} 420 190 0 1 {name=l13 lab=gnd}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1280 290 0 1 {name=l26 lab=vcc}
 C {lab_pin.sym} 1240 320 0 0 {name=l27 lab=gate}
 C {lab_pin.sym} 1280 350 0 1 {name=l28 lab=gate}
 C {lab_pin.sym} 1280 320 0 1 {name=l29 lab=vcc}
-T {6 units at 120 uA, sets the 6:50 ratio to Mmirror} 1320 310 0 0 0.2 0.2 {}
+T {6 units at 120 uA, sets the 6:60 ratio to Mmirror} 1320 310 0 0 0.2 0.2 {}
 T {gate switches} 0 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=Mpass model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 20 610 0 1 {name=l30 lab=pgate}

@@ -6,9 +6,9 @@
 # Unit counts: {input cascode reference} units, and the reference base resistors.
 # One or two cascode units stand over each input unit.
 set rows(cascode77) {8 8 2}
-set rows(cascode24) {5 10 2}
+set rows(cascode24) {3 6 2}
 set nrref(cascode77) 8
-set nrref(cascode24) 5
+set nrref(cascode24) 3
 # Output buffer: {common-emitter common-base reference} units, and its MOS
 # rows (name type w(finger) l nf S D G, see the bias switch)
 set rows(output_buffer) {5 5 2}
@@ -226,7 +226,7 @@ proc cascode {name} {
 # so that no part of it is over 20 um from one (LU.a). Msample keeps the
 # 5 um finger of the PTAT cell's pmos that it copies.
 set mos {
-    Mmirror   p 40 1 25 vcc bias gate
+    Mmirror   p 40 1 30 vcc bias gate
     Mdiode    p 40 1 3  vcc gate gate   Msample   p 5 1 8  vcc sense pgate
     Mpullup1  p 2 0.4 1 vcc pgate en   Mpullup2  p 4 0.4 1 vcc gate en
     Msense    n 40 1 2 gnd sense sense Msink     n 40 1 6 gnd gate sense

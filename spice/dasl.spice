@@ -12,7 +12,7 @@
 * 24 GHz input: pad, DC block, gate and emitter coils
 cpad24 rfin24 gnd 20f
 xblk24 rfin24 gate24 cap_cmim w=30e-6 l=30e-6 m=1
-xlg24 gate24 in24 coil l=900p
+xlg24 gate24 in24 coil l=1.1n
 xle24 strap24 gnd coil l=25p
 
 * 77 GHz input
@@ -29,8 +29,8 @@ xbias ibias run run_b pbias mid24 mid77 buffer_mid vcc gnd ptat_bias
 * Shared fourth-order load, L1 and L2 from tools/load_design.py (see the note
 * in cells/dual_band_load.sch)
 xload load mid vcc gnd dual_band_load
-xl1 mid vcc coil l=55.61p
-xl2 load mid coil l=34.76p
+xl1 mid vcc coil l=52.37p
+xl2 load mid coil l=37.12p
 
 * Output buffer with its peaking coil, and the series coil of the output
 * match (295 pH against the buffer's 70 fF Cout)
@@ -66,6 +66,6 @@ cw_match match gnd 3f
 * of cascode77 (30.2 um, 1.2 um wide) and 14.8 pH for cascode24 (20.1 um).
 * The units tap their current along each half, and both halves meet at the
 * centre tap, which leaves 6.5 pH and 4.6 pH in series with the coils.
-lstrap24 emit24 strap24 4.6p
+lstrap24 emit24 strap24 3p
 lstrap77 emit77 strap77 6.5p
 .ends dasl
