@@ -398,6 +398,7 @@ proc bias_switch {} {
 proc output_buffer {} {
     global rows buffer_mos PX made out_dir tl tr span org
     lassign $rows(output_buffer) nout ncas nref
+    if {$ncas != $nout} { error "output_buffer: $ncas common-base units do not stack on $nout units" }
     array unset made
     load output_buffer
     set org {0 0}
@@ -410,7 +411,8 @@ proc output_buffer {} {
     set nl [expr {$nout/2}]
     set kinds [concat D [lrepeat $nl O] [lrepeat $nref R] [lrepeat [expr {$nout-$nl}] O] D]
     set n0 [llength $kinds]
-    set YM 4.6; set YIN -4.4; set YG -5.8; set Yc 8.4
+    set YIN -4.4; set YG -5.8
+    set Yc 6.21; set YJ 3.3                        ;# common-base row, mid join
     set xs {}; set xo {}; set xr {}
     for {set i 0} {$i < $n0} {incr i} {
         set x [expr {($i - ($n0-1)/2.0)*$PX}]
@@ -423,28 +425,24 @@ proc output_buffer {} {
     set xa [lindex $xo 0]; set xb [lindex $xo end]
     set xl [lindex $xo [expr {$nl-1}]]; set xr1 [lindex $xo $nl]
     set ra [lindex $xr 0]; set rb [lindex $xr end]
-    # common-base row, one unit over each common-emitter unit
-    if {$ncas == $nout} { set xc $xo } else {
-        set xc {}
-        for {set j 0} {$j < $ncas} {incr j} { lappend xc [expr {($j - ($ncas-1)/2.0)*$PX}] }
-    }
+    # common-base row, one unit over each common-emitter unit on the shared ring
     set prevx {}
-    foreach x $xc {
+    foreach x $xo {
         place npn13G2 $x $Yc
         if {$prevx ne {} && abs($x-$prevx-$PX) < 0.01} { subtap [expr {$x-3.35}] [expr {$Yc+0.025}] }
         set prevx $x
     }
-    set c0 [lindex $xc 0]; set c1 [lindex $xc end]
 
-    # mid: collectors up to the bus, emitters of the row above down to it
+    # mid: C of each common-emitter unit straight up to E above, joined on Metal3
     foreach x $xo {
-        rect m1 [expr {$x-0.3}] 1.02 [expr {$x+0.3}] [expr {$YM+0.3}]
-        via $x $YM via1 0.6
+        rect m1 [expr {$x-0.15}] 1.02 [expr {$x+0.15}] 1.56
+        via $x 1.41 via1 0.3
+        rect m2 [expr {$x-0.15}] 1.26 [expr {$x+0.15}] $Yc
+        via $x $YJ via2 0.3
         via $x 0 via2 0.5
     }
-    foreach x $xc { rect m2 [expr {$x-0.4}] $YM [expr {$x+0.4}] $Yc }
-    rect m2 [expr {min($xa,$c0)-0.4}] [expr {$YM-0.4}] [expr {max($xb,$c1)+0.4}] [expr {$YM+0.4}]
-    pin mid m2 [expr {$xa+1.5}] $YM
+    rect m3 [expr {$xa-0.15}] [expr {$YJ-0.1}] [expr {$xb+0.15}] [expr {$YJ+0.1}]
+    pin mid m3 $xa $YJ
     rect m3 [expr {$xa-0.6}] -0.6 [expr {$xb+0.6}] 0.6                           ;# emitter strap
     # base: each half on Metal1, joined on Metal3 under the references
     rect m1 [expr {$xa-0.925}] -1.25 [expr {$xl+0.925}] -1.01
@@ -453,7 +451,7 @@ proc output_buffer {} {
         rect m1 [expr {$x-0.3}] -1.25 [expr {$x+0.3}] [expr {$YIN-0.3}]
         via $x $YIN {via1 via2} 0.6
     }
-    rect m3 [expr {$xl-0.4}] [expr {$YIN-0.4}] [expr {$xr1+0.4}] [expr {$YIN+0.4}]
+    rect m3 [expr {$xl-0.3}] [expr {$YIN-0.2}] [expr {$xr1+0.3}] [expr {$YIN+0.2}]
     # dummies: C, B, E tied on Metal1 to the substrate taps and the gnd bus
     foreach x [list $x0 $x1] {
         rect m1 [expr {$x-3.55}] -1.26 [expr {$x+3.55}] 1.26
@@ -461,7 +459,7 @@ proc output_buffer {} {
         via $x $YG via1 0.6
     }
     # col: collectors joined on Metal1 over the row; vcc: bases joined below it
-    rect m1 [expr {$c0-0.975}] [expr {$Yc+1.02}] [expr {$c1+0.975}] [expr {$Yc+1.26}]
+    rect m1 [expr {$xa-0.975}] [expr {$Yc+1.02}] [expr {$xb+0.975}] [expr {$Yc+1.26}]
     set xvl [expr {$x0-2.0}]
     # references: C, B, E joined; rbias up from the C bar, remit and rbase down
     rect m1 [expr {$ra-0.975}] 1.02 [expr {$rb+0.975}] 1.26
@@ -488,17 +486,17 @@ proc output_buffer {} {
     set xj [expr {($xF+$xR)/2}]
     via $xj $ylow {via2 via3} 0.5
     rect m4 [expr {$xB-0.4}] [expr {$ylow-0.3}] [expr {$xj+0.3}] [expr {$ylow+0.3}]
-    # base down to Rfeed, Mhold and the bottom plate of Cin
+    # base down to Rfeed and Mhold
     rect m3 [expr {$xF-0.3}] [expr {$YIN}] [expr {$xF+0.3}] $yFt
     via $xF $yFt via2 0.5
+    # Cin under the base bus, in (top plate) to base; in labelled on the plate
     set cin [device cap_cmim {w 20 l 20}]
     set xcin [expr {$xR+1.06+1.1+10.6}]; set ycin [expr {-7.3-10.6}]
     place $cin $xcin $ycin
-    set yb5 -10.5
-    via $xF $yb5 {via3 via4} 0.6
-    rect m5 [expr {$xF-0.5}] [expr {$yb5-0.5}] [expr {$xcin-10.0}] [expr {$yb5+0.5}]
-    rect metal6 [expr {$xcin+8}] [expr {$ycin-1.5}] [expr {$xcin+14}] [expr {$ycin+1.5}]
-    pin in metal6 [expr {$xcin+12.5}] $ycin
+    via $xr1 $YIN {via3 via4} 0.6
+    rect m5 [expr {$xr1-0.3}] [expr {$ycin+10.0}] [expr {$xr1+0.3}] $YIN
+    rect metal6 [expr {$xcin+5}] [expr {$ycin-1.5}] [expr {$xcin+8}] [expr {$ycin+1.5}]
+    pin in metal6 [expr {$xcin+6.5}] $ycin
     # Mhold between the remit and rbias lines, source up to the gnd bus
     set xh [expr {$xE+2.3}]; set yh -11.5
     place [device sg13_hv_nmos {w 4 l 0.45 nf 1 conn_gates 1 viagate 0 guard 0}] $xh $yh
@@ -558,7 +556,7 @@ proc output_buffer {} {
 
     # the column's nets: vcc at the left, rbias and rbase from their lines
     set yfeed [expr {min($ycr-10.6, $ycin-10.6) - 2.0}]
-    rect m1 [expr {$xvl-0.3}] [expr {$Yc-1.25}] [expr {$c1+0.925}] [expr {$Yc-1.01}]
+    rect m1 [expr {$xvl-0.3}] [expr {$Yc-1.25}] [expr {$xb+0.925}] [expr {$Yc-1.01}]
     via $xvl [expr {$Yc-1.13}] {via1 via2 via3} 0.6
     rect m4 [expr {$xvl-0.3}] [expr {$Yc-1.13}] [expr {$xvl+0.3}] $yfeed
     feed L vcc $xvl $yfeed
@@ -577,7 +575,7 @@ proc output_buffer {} {
     set xcb [expr {$x1+3.35+3.3+10.6}]; set ycb $Yc
     place $cbase $xcb $ycb
     set xv5 [expr {$xcb-10.6-2.5}]; set yv [expr {$Yc-1.13}]
-    rect m1 [expr {$c1-0.3}] [expr {$Yc-1.25}] [expr {$xv5+0.3}] [expr {$Yc-1.01}]
+    rect m1 [expr {$xb-0.3}] [expr {$Yc-1.25}] [expr {$xv5+0.3}] [expr {$Yc-1.01}]
     via $xv5 $yv {via1 via2 via3 via4} 0.6
     rect m5 [expr {$xv5-1.0}] [expr {$yv-1.0}] [expr {$xv5+1.0}] [expr {$yv+1.0}]
     via $xv5 $yv via5 1.0
