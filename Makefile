@@ -115,7 +115,7 @@ crossings: netlists layout
 # core. The values it prints go into cells/dual_band_load.sch and the coils
 # xl1, xl2 of spice/dasl.spice by hand.
 LOAD_CORNERS := tt ss_cold ss_hot ff_hot
-LOAD_DESIGN_ARGS := --centre gain --q-loaded 5 --c1-ratio 4 --c2-added 5e-15
+LOAD_DESIGN_ARGS := --centre gain --q-loaded 5 --c1-ratio 5 --c2-added 5e-15
 
 load-probe-%: netlists layout
 	@rm -rf build/load/$* && mkdir -p build/load

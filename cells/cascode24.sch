@@ -27,6 +27,11 @@ C {lab_pin.sym} 860 130 0 1 {name=l16 lab=mid}
 C {lab_pin.sym} 820 160 0 0 {name=l17 lab=in}
 C {lab_pin.sym} 860 190 0 1 {name=l18 lab=emit}
 C {lab_pin.sym} 860 160 0 1 {name=l19 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1260 160 0 0 {name=Qin4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1280 130 0 1 {name=l20 lab=mid}
+C {lab_pin.sym} 1240 160 0 0 {name=l21 lab=in}
+C {lab_pin.sym} 1280 190 0 1 {name=l22 lab=emit}
+C {lab_pin.sym} 1280 160 0 1 {name=l23 lab=gnd}
 T {cascode units, twice the input units so that large-signal peaks keep the input device out of saturation} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 480 0 0 {name=Qcas1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 450 0 1 {name=l28 lab=out}
@@ -58,6 +63,16 @@ C {lab_pin.sym} 440 610 0 1 {name=l48 lab=out}
 C {lab_pin.sym} 400 640 0 0 {name=l49 lab=vcc}
 C {lab_pin.sym} 440 670 0 1 {name=l50 lab=mid}
 C {lab_pin.sym} 440 640 0 1 {name=l51 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 840 640 0 0 {name=Qcas7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 860 610 0 1 {name=l52 lab=out}
+C {lab_pin.sym} 820 640 0 0 {name=l53 lab=vcc}
+C {lab_pin.sym} 860 670 0 1 {name=l54 lab=mid}
+C {lab_pin.sym} 860 640 0 1 {name=l55 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1260 640 0 0 {name=Qcas8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1280 610 0 1 {name=l56 lab=out}
+C {lab_pin.sym} 1240 640 0 0 {name=l57 lab=vcc}
+C {lab_pin.sym} 1280 670 0 1 {name=l58 lab=mid}
+C {lab_pin.sym} 1280 640 0 1 {name=l59 lab=gnd}
 T {reference units at the density of the input units, two of them halve the mirror mismatch} 0 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 960 0 0 {name=Qref1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 930 0 1 {name=l68 lab=bias}
@@ -87,7 +102,10 @@ C {lab_pin.sym} 1260 1090 0 1 {name=l82 lab=rb1}
 C {lab_pin.sym} 1260 1150 0 1 {name=l83 lab=rb2}
 C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=Rref3 model=rppd spiceprefix=X w=1e-6 l=9.4e-6 m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 1250 0 1 {name=l84 lab=rb2}
-C {lab_pin.sym} 0 1310 0 1 {name=l85 lab=refbase}
+C {lab_pin.sym} 0 1310 0 1 {name=l85 lab=rb3}
+C {sg13g2_pr/rppd.sym} 420 1280 0 0 {name=Rref4 model=rppd spiceprefix=X w=1e-6 l=9.4e-6 m=1 b=0 body=gnd}
+C {lab_pin.sym} 420 1250 0 1 {name=l86 lab=rb3}
+C {lab_pin.sym} 420 1310 0 1 {name=l87 lab=refbase}
 T {cascode base decoupling} 0 1360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=Cbase model=cap_cmim spiceprefix=X w=36e-6 l=36e-6 m=1}
 C {lab_pin.sym} 0 1410 0 1 {name=l90 lab=vcc}

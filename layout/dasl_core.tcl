@@ -6,9 +6,9 @@
 # Unit counts: {input cascode reference} units, and the reference base resistors.
 # One or two cascode units stand over each input unit.
 set rows(cascode77) {8 8 2}
-set rows(cascode24) {3 6 2}
+set rows(cascode24) {4 8 2}
 set nrref(cascode77) 8
-set nrref(cascode24) 3
+set nrref(cascode24) 4
 # Output buffer: {common-emitter common-base reference} units, and its MOS
 # rows (name type w(finger) l nf S D G, see the bias switch)
 set rows(output_buffer) {5 5 2}

@@ -12,8 +12,8 @@
 * 24 GHz input: pad, DC block, gate and emitter coils
 cpad24 rfin24 gnd 20f
 xblk24 rfin24 gate24 cap_cmim w=30e-6 l=30e-6 m=1
-xlg24 gate24 in24 coil l=1.1n
-xle24 strap24 gnd coil l=25p
+xlg24 gate24 in24 coil l=0.8n
+xle24 strap24 gnd coil l=20p
 
 * 77 GHz input
 cpad77 rfin77 gnd 20f
@@ -29,14 +29,14 @@ xbias ibias run run_b pbias mid24 mid77 buffer_mid vcc gnd ptat_bias
 * Shared fourth-order load, L1 and L2 from tools/load_design.py (see the note
 * in cells/dual_band_load.sch)
 xload load mid vcc gnd dual_band_load
-xl1 mid vcc coil l=52.37p
-xl2 load mid coil l=37.12p
+xl1 mid vcc coil l=49.87p
+xl2 load mid coil l=35.24p
 
 * Output buffer with its peaking coil, and the series coil of the output
 * match (295 pH against the buffer's 70 fF Cout)
 xbuffer load col rtop match rfout buffer_mid pbias vcc gnd output_buffer
 xlpeak rtop vcc coil l=240p
-xlmatch col match coil l=300p
+xlmatch col match coil l=290p
 
 * Supply decoupling, half of it damped by a series resistor against the
 * bond-wire resonance near 1.5 GHz
@@ -66,6 +66,6 @@ cw_match match gnd 3f
 * of cascode77 (30.2 um, 1.2 um wide) and 14.8 pH for cascode24 (20.1 um).
 * The units tap their current along each half, and both halves meet at the
 * centre tap, which leaves 6.5 pH and 4.6 pH in series with the coils.
-lstrap24 emit24 strap24 3p
+lstrap24 emit24 strap24 3.8p
 lstrap77 emit77 strap77 6.5p
 .ends dasl
