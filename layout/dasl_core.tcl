@@ -182,7 +182,7 @@ proc cascode {name} {
     via $xe $ye {via2 via3} 0.5
     rect m4 [expr {$rb-0.4}] -1.95 [expr {$rb+0.4}] [expr {$yr}]
     rect m4 [expr {$rb-0.4}] [expr {$yr-0.4}] [expr {$xe+0.4}] [expr {$yr+0.4}]
-    rect m4 [expr {$xe-0.4}] $yr [expr {$xe+0.4}] $ye
+    rect m4 [expr {$xe-0.4}] $yr [expr {$xe+0.4}] [expr {$ye + ($ye > $yr ? 0.4 : -0.4)}]   ;# covers the via, no notch beside the refbase line
     # out: strap along the top of the lower common-base row, the upper row's C down to it
     rect m1 [expr {$xa-0.975}] [expr {$YC+1.02}] [expr {$xb+0.975}] [expr {$YC+1.26}]
     if {$stack == 2} {
