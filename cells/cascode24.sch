@@ -11,7 +11,7 @@ C {iopin.sym} -300 -360 0 0 {name=p4 lab=emit}
 C {iopin.sym} -300 -320 0 0 {name=p5 lab=bias}
 C {iopin.sym} -300 -280 0 0 {name=p6 lab=vcc}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=gnd}
-T {input units, 0.5 mA each} 0 80 0 0 0.3 0.3 {}
+T {input units, 0.6 mA each; four, because the idle collectors of this path load the shared node in the 77 GHz mode and the 24 GHz gain has margin, while three lose the stretch noise row} 0 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=Qin1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 130 0 1 {name=l8 lab=mid}
 C {lab_pin.sym} -20 160 0 0 {name=l9 lab=in}

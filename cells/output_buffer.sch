@@ -80,7 +80,7 @@ T {3 ohm light degeneration, wide for the current density} 1320 710 0 0 0.2 0.2 
 C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=Rcol model=rsil spiceprefix=X b=0 m=1 body=gnd w=4e-6 l=7.97e-6}
 C {lab_pin.sym} 0 850 0 1 {name=l47 lab=col}
 C {lab_pin.sym} 0 910 0 1 {name=l48 lab=rtop}
-T {30 ohm in series with the peaking coil, a small drop keeps the common-base device out of saturation at ss_hot} 60 870 0 0 0.2 0.2 {}
+T {15 ohm in series with the peaking coil: its loss sets the collector's parallel resistance at 77 to 81 GHz, and its body capacitance resonates with the coil, so the match is tuned with it in place} 60 870 0 0 0.2 0.2 {}
 T {reference} 0 1040 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 1120 0 0 {name=Qref1 model=npn13G2 spiceprefix=X Nx=1 }
 C {lab_pin.sym} 20 1090 0 1 {name=l49 lab=rbias}
@@ -162,7 +162,7 @@ T {output coupling} 0 2080 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2160 0 0 {name=Cout model=cap_cmim spiceprefix=X m=1 w=6.78e-6 l=6.78e-6}
 C {lab_pin.sym} 0 2130 0 1 {name=l95 lab=match}
 C {lab_pin.sym} 0 2190 0 1 {name=l96 lab=out}
-T {70 fF DC block, also the series C of the output match: with the 295 pH xlmatch it tunes the collector's 30 ohm plus 450 pH to 50 ohm in both bands (S22 about -8 to -12 dB in the model of every corner, 1 to 2 dB more S21 at 24 GHz than a 1 pF block)} 60 2150 0 0 0.2 0.2 {}
+T {70 fF DC block, also the series C of the output match: with the 290 pH xlmatch it tunes the collector's 15 ohm plus 240 pH to 50 ohm in both bands (S22 -8.2 to -14.1 dB in sp24 and sp77 at the four corners on the drawn buffer)} 60 2150 0 0 0.2 0.2 {}
 T {output match} 0 2320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Cshunt model=cap_cmim spiceprefix=X m=1 w=11.5e-6 l=11.5e-6}
 C {lab_pin.sym} 0 2370 0 1 {name=l97 lab=col}

@@ -33,7 +33,7 @@ xl1 mid vcc coil l=49.87p
 xl2 load mid coil l=35.24p
 
 * Output buffer with its peaking coil, and the series coil of the output
-* match (295 pH against the buffer's 70 fF Cout)
+* match (290 pH against the buffer's 70 fF Cout)
 xbuffer load col rtop match rfout buffer_mid pbias vcc gnd output_buffer
 xlpeak rtop vcc coil l=240p
 xlmatch col match coil l=290p
@@ -63,9 +63,9 @@ cw_match match gnd 3f
 
 * Emitter straps of the drawn core, which extraction does not see. Grover's
 * formula for a straight bar gives 24.7 pH for each half of the Metal3 strap
-* of cascode77 (30.2 um, 1.2 um wide) and 14.8 pH for cascode24 (20.1 um).
+* of cascode77 (30.2 um, 1.2 um wide) and 12.2 pH for cascode24 (17.4 um).
 * The units tap their current along each half, and both halves meet at the
-* centre tap, which leaves 6.5 pH and 4.6 pH in series with the coils.
+* centre tap, which leaves 6.5 pH and 3.8 pH in series with the coils.
 lstrap24 emit24 strap24 3.8p
 lstrap77 emit77 strap77 6.5p
 .ends dasl
