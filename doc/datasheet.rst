@@ -7,13 +7,14 @@ automotive FMCW radar on IHP SG13G2. It amplifies 24.00 to 24.25 GHz from
 ``band_sel`` chooses the band. It runs from 1.35 to 1.65 V over -40 to
 125 C and needs 10 uA of bias current at ``ibias``. Nothing is trimmed.
 
-Every figure on this page comes from the ``bash .ci/run`` of 2026-12-23
-22:52 to 22:59 UTC on a clean clone of commit "Bias switch rows only as wide
-as its widest row, ties sized for Magic's contact packing", with an empty
-HOME, unless it names another run. The drawn
-core (cascode24, cascode77 and bias_switch) is simulated there from its
-extracted layout, with capacitance only, and every other cell from its
-schematic (xschem netlists, estimated wire loads, lumped coils of Q 15).
+Every figure on this page comes from the ``bash .ci/run`` of 2026-12-24
+01:50 to 02:01 UTC on a clean clone of commit "Schematic and netlist
+comments follow the retuned match, the four-unit 24 GHz path and the raised
+reference", with an empty HOME, unless it names another run. The drawn
+cells (cascode24, cascode77, bias_switch and output_buffer) are simulated
+there from their extracted layout, with capacitance only, and every other
+cell from its schematic (xschem netlists, estimated wire loads, lumped coils
+of Q 15).
 The table of results names the source of each figure. Model figures are
 those of the SystemVerilog model, fitted to the same transistors at each
 corner.
@@ -22,19 +23,23 @@ How it works
 ------------
 
 Each band has its own cascode input stage. An npn13G2 input device with
-emitter and base coils matches the port to 50 ohm, under a cascode of twice
-its units whose base sits at vcc. Both cascodes drive one load node. The
-load is a fourth-order ladder, L2 (32.2 pH) from the load node to a middle
-node, L1 (52.8 pH) from there to vcc, C1 (571 fF) on the middle node and a
-small C2 on the load node, with rppd shunts that set a loaded Q of about
-5.5. Its values come from ``tools/load_design.py``, which takes the load
-node's capacitance and loss from the extracted core at all four corners and
-centres each band for the best S21 at its edges at the worst corner.
+emitter and base coils matches the port to 50 ohm, under common-base units
+whose base sits at vcc: one over each of the eight input units of the
+77 GHz path, and two over each of the four of the 24 GHz path, which takes
+the largest input at 24.1 GHz. Each common-base unit is drawn directly
+over the unit that it serves. Both cascodes drive one load node. The load
+is a fourth-order ladder, L2 (35.2 pH) from the load node to a middle node,
+L1 (49.9 pH) from there to vcc, C1 (635 fF) on the middle node and a small
+C2 on the load node, with rppd shunts that set a loaded Q of about 5. Its
+values come from ``tools/load_design.py``, which takes the load node's
+capacitance and loss from the extracted core and buffer at all four
+corners and centres each band for the best S21 at its edges at the worst
+corner.
 
 A band is selected by bias alone, and no switch sits in the RF path.
 ``band_decode`` passes ``band_sel`` and ``pd`` through one CMOS Schmitt
 trigger each and turns their outputs into enables for two ``bias_switch``
-cells. The active one mirrors about 1 mA from the PTAT cell into its path's
+cells. The active one mirrors about 1.2 mA from the PTAT cell into its path's
 two reference units, whose base voltage feeds the input base through
 5 kohm. The idle one turns its mirror off at the gate and holds the idle
 input base at ground through an nmos. The idle cascode's middle node keeps
@@ -43,8 +48,8 @@ full supply.
 
 The output buffer is a cascode of five common-emitter units under five
 common-base units, biased from the PTAT cell through two reference units.
-It takes the load node through 600 fF. Its collector load is 30 ohm in
-series with a 450 pH peaking coil. A 70 fF series capacitor with a 295 pH
+It takes the load node through 600 fF. Its collector load is 15 ohm in
+series with a 240 pH peaking coil. A 70 fF series capacitor with a 290 pH
 coil and a 2 kohm shunt behind 200 fF at the collector match the output to
 50 ohm while the collector keeps its high impedance.
 
@@ -148,20 +153,22 @@ the project's own, in addition to the specification's.
 
 .. include:: datasheet_results.rst
 
-All rows are met except nf_77g, which misses 7 dB at ss_hot (9.41 dB) and
-at ff_hot (7.19 dB) and stays on the pending list with these figures. The
-whole amplifier's NFmin is within 0.1 dB of its noise figure at both
-corners, so no input match reaches 7 dB there, and the breakdown by device
-in ``doc/runs.rst`` puts most of the added noise in the input cascode and
-the buffer. The stretch row ip1db_79g misses -20 dBm at ff_hot
-(-22.71 dBm), where the gain is highest. The supply power at ff_hot, a
-corner at which the specification sets no power limit, is 21.2 mW in the
-24 GHz mode and 24.8 mW in the 77 GHz mode (idle bench), and 12.6 uA flow in
-power-down at tt. Of the 40 mismatch samples at ss_cold, the least S21 over
-77 to 81 GHz is 13.51 dB. The planted faults (a start-up leg that never
-releases, a reference unit's base strap left off in the layout, a NOR24
-gate taken from the band_sel pin, and C1 of the load drawn 9.45 um long
-instead of 19.45 um) each fail their row.
+All rows are met except nf_77g, which misses 7 dB at ss_hot (8.72 dB)
+and stays on the pending list. It meets 7 dB at the other three corners
+(6.32 dB at ff_hot). The whole amplifier's NFmin at ss_hot is 8.64 dB, so
+no input match reaches 7 dB there. The noise budget in ``doc/runs.rst``
+shows why no change within the topology does: the input device, its
+cascode, the coils and the base feed alone take most of what 7 dB allows,
+and the buffer's own input loss keeps the load resistance low. The
+stretch row ip1db_79g misses -20 dBm at ff_hot (-22.25 dBm) and, by
+0.04 dB, at tt, where the gain is highest. The supply power at ff_hot, a
+corner at which the specification sets no power limit, is 21.4 mW in the
+24 GHz mode and 27.2 mW in the 77 GHz mode (idle bench), and 12.7 uA flow in
+power-down at tt. Of the 40 mismatch samples at ss_cold, the least S21 is
+14.41 dB over 77 to 81 GHz and 16.41 dB at 24 GHz. The planted faults (a
+start-up leg that never releases, a reference unit's base strap left off
+in the layout, a NOR24 gate taken from the band_sel pin, and C1 of the
+load drawn 10.52 um long instead of 20.52 um) each fail their row.
 
 Out-of-band gain
 ----------------
@@ -170,9 +177,9 @@ The shared load keeps both of its poles in either mode, so the active path
 also has gain at the other band. In the 77 GHz mode the path from rfin77
 peaks near 25 GHz, above its own in-band gain at every corner, and a mixer
 behind rfout sees it. In the 24 GHz mode the path from rfin24 keeps up to
-3.8 dB of gain at 77 to 81 GHz (ff_hot). No row of the specification limits either,
+5.8 dB of gain at 77 to 81 GHz (ff_hot). No row of the specification limits either,
 and the figures below come from the two-port check of the sp24 and sp77
-runs of the same CI run, on the extracted core. The 77 GHz mode's peak is
+runs of the same CI run, on the extracted core and buffer. The 77 GHz mode's peak is
 taken over 20 to 30 GHz in 25 MHz steps.
 
 .. include:: datasheet_out_of_band.rst
@@ -272,5 +279,5 @@ caption line.
 
 .. figure:: img/dasl_core_layout.png
 
-   The drawn core (cascode24, cascode77 and bias_switch), from the GDS of
+   The drawn cells (cascode24, cascode77, bias_switch and output_buffer), from the GDS of
    ``make layout``, drawn by ``tools/render_layout.py``.

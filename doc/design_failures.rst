@@ -501,3 +501,124 @@ its planted faults under ``faults/``, and the load fault reruns sp77. The
 plots had been drawn from hand-picked folders before, so the default never
 ran. The plot tool now passes over everything under ``faults/``, and a test
 holds it to the sign-off's own run beside a fault's.
+
+Noise budget: halving the common-base units barely moved the cascode's noise
+----------------------------------------------------------------------------
+
+The first attempt of the noise work gave cascode77 one common-base unit for
+each input unit. The budget expected the input cascode's F-1 at 77 GHz and
+ss_hot to fall by about 30 percent, from 1.69 to 1.2, and predicted 8.4 dB;
+noise77 gave 8.86 dB, a miss of 0.46 dB. The cascode's term fell only to
+1.55. Half the units halve the junction capacitance on the middle node but
+double the common-base devices' base resistance, whose noise reaches the
+load through the same middle-node capacitance, and a current probe on the
+middle node showed the cascode's current gain unchanged at 0.76. The
+budget now counts the common-base base resistance with the middle node
+(``doc/runs.rst``), and the attempt is kept, since the load node fell by
+30 fF.
+
+Noise budget: the ff_hot prediction of the last attempt missed by 0.37 dB
+-------------------------------------------------------------------------
+
+The third attempt predicted 6.5 dB at ff_hot and gave 6.32 dB. The
+prediction scaled the buffer's term at ff_hot by the change of ``|Z_L|`` at
+ss_hot, but the load centred with C1 five times C2 moves the 77 GHz pole
+down at ff_hot (85.7 GHz against 86.4 GHz), which raises ``|Z_L|`` at 77 GHz
+there more than at ss_hot. A prediction at ff_hot must take ``|Z_L|`` there
+from the load design's own report rather than scale it from ss_hot.
+
+The drawn output buffer took S21 at ss_hot under its limit
+----------------------------------------------------------
+
+With the buffer simulated from its extracted layout, S22 of the 77 GHz mode
+rose to -2.7 dB at tt and S21 over 77 to 81 GHz fell by 1.7 dB. The layout
+adds 13 fF on the load node through the buffer's input and base, 10.7 fF on
+its middle node and 9.4 fF on its collector, which the match, tuned on the
+schematic, did not know. Retuned and with the load centred again, S21 at
+ss_hot read 7.85 dB against 8 dB. The buffer's common-base units now stand
+over its common-emitter units (middle node 8.7 fF), Rcol is 15 ohm, the
+match is tuned again, cascode24 is smaller and the load is centred with C1
+five times C2: 9.88 dB at ss_hot.
+
+A buffer of eight units loads the shared node more than it saves
+----------------------------------------------------------------
+
+A what-if run with eight buffer units at the same current, not centred
+again, lowered NF at ss_hot by 0.34 dB, because the buffer's base
+resistance is most of its noise. Drawn and probed, the load node at ss_hot
+rose from about 148 to 167.3 fF and its loss to 16.1 mS, and the load
+design predicted 6.3 dB of S21 at ss_hot. The buffer keeps five units.
+
+A match tuned with an ideal Rcol does not hold with the rsil
+------------------------------------------------------------
+
+The output match was first tuned with Rcol as an ideal resistor in the
+tuning deck, which gave S22 of -11.7 dB at tt; the same values with the
+kit's rsil gave -5.7 dB. The rsil model carries about 2 fF of body
+capacitance at each end, and at the rtop end it resonates with the 300 pH
+peaking coil near 150 GHz, which raises the coil's reactance at 79 GHz by
+40 percent. Every tuning deck now keeps the kit's device and varies only
+its length.
+
+Three input units of cascode24 lose the stretch noise row
+---------------------------------------------------------
+
+cascode24 of 3 input and 6 common-base units took 13 fF off the load node
+in the 77 GHz mode and raised S21 at ss_hot to 10.3 dB, but noise24 at
+ss_hot rose from 4.23 to 5.03 dB, 4.87 dB at best with its input matched
+for noise, against the 4.5 dB stretch row that was met. Its gate coil of
+1.1 nH adds 11 ohm of loss at Q 15, and three units have more base
+resistance. Four units with a 0.8 nH gate coil give 4.44 dB.
+
+Core layout: cascode77's middle node over its 8 fF aim
+------------------------------------------------------
+
+The stacked pairs bring cascode77's middle node to 13.3 fF of extracted
+wiring, not 8 fF. The kit's npn13G2 cell puts 0.92 fF of its own metal on
+it for each pair (the common-base emitter pad and the input collector
+strip), 7.3 fF for eight pairs, and a join about 60 um long costs at least
+3.3 fF on any metal under Magic's perimeter rules. Joins on Metal2, Metal4
+and Metal5 or through the emitter pads came out 0.05 to 0.7 fF higher than
+the Metal3 join over the shared ring, and a load strap on Metal2 to Metal5
+with via stacks 0.5 to 1.5 fF higher than Metal1. Finding 39 puts the whole
+middle node at a few tenths of a dB, and attempt 2 moved NF by 0.03 dB.
+
+Core layout: substrate taps of the common-base row left out
+-----------------------------------------------------------
+
+The first stacked cut looked for neighbouring input units by searching for
+a computed x coordinate as text. The floating-point value never matched,
+so every substrate tap between the common-base units was silently left
+out; DRC does not require them. The gaps are now recorded from the unit
+list while the input row is placed.
+
+Core layout: a Metal4 notch beside cascode24's refbase line
+-----------------------------------------------------------
+
+With four input units the reference resistor chain of cascode24 ends at
+its top, right of the refbase line, and the via at its end left a 0.07 um
+notch in Metal4 against that line (M4.b). The chain's last Metal4 segment
+now reaches past the via, so the two lines merge.
+
+Buffer layout: rules met one at a time
+--------------------------------------
+
+Drawing the buffer met these in turn:
+
+- rppd with no EXTBlock: the box was computed with Tcl's integer division
+  for an integer width, so it shifted and LVS saw no device; it divides by
+  2.0 now;
+- EXTB.c: Magic's rsil generator puts its EXTBlock 0.20 um from the guard
+  ring's pSD, against 0.31 um; the script passes ``res_diff_spacing 0.6
+  end_spacing 0.6``;
+- LU.a: the 33-finger mirror row left its middle 22 um from a well tie;
+  pmos rows wider than 36 um are split into two rows of nearly equal
+  fingers;
+- CntB.a1, .b, .b2 and .h1: Rfeed's guard ring abutted Rref_base's; the
+  two are 1 um apart;
+- Act.b: the larger rsil rings put Rref_emit's ring against Rfeed's; it
+  moved down 0.5 um;
+- LVS open on Remit's ground end, after the mirror split moved the tracks:
+  the top part is placed relative to the outermost track;
+- the rtop label sat only on the rsil head inside a subcell: a Metal2 pad
+  of the top cell carries it.

@@ -225,8 +225,8 @@ The second cut was measured in a clean-clone CI run, its Touchstone files
 were read by an independent RF library and its model by a second Verilog
 simulator, and abuse cases were run on it. The revision that followed was
 reviewed again with the recorded runs in hand. Findings 23 to 27 belong to
-the noise work over 77 to 81 GHz, which has not been done yet. They stay
-open here with the run that is to cover them.
+the noise work over 77 to 81 GHz, whose budget and three attempts are in
+``doc/runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -263,26 +263,35 @@ open here with the run that is to cover them.
        input), the first stage gives about unit voltage gain, the buffer makes
        36 to 46 percent of the added noise and NF is 9.41 dB.
      - serious
-     - Open. cascode77 with as many common-base units as input units, stacked
-       cascode pairs in the layout, the buffer drawn, the load centred on the
-       new extracted node with its Q from the noise budget.
-     - to be covered by noise77 at every corner (row nf_77g), its breakdown
-       at ss_hot per attempt (``make noise-record``) and the load probe
+     - cascode77 with as many common-base units as input units, stacked
+       cascode pairs in the layout, the buffer drawn as a fourth cell, the
+       load centred on the load probe of the extracted core and buffer. The
+       load node at ss_hot fell to 141 fF and NF to 8.72 dB; 7 dB at ss_hot
+       stays out of reach (the budget's verdict) and the row stays pending.
+     - noise77 at every corner (row nf_77g, 5.85 dB at tt, 6.32 dB at
+       ff_hot), its breakdown at ss_hot and ff_hot with each attempt and the
+       load probe at every corner (``doc/runs.rst``, noise budget)
    * - 24
      - ss_cold, -10 dBm at 24.1 GHz: equal common-base units in cascode24 would
        leave the input device 0.25 to 0.27 V against 0.3 V.
      - serious
-     - Open. cascode24 keeps its 2:1 ratio; only cascode77 changes.
-     - to be covered by the large bench at ss_cold (row vce_input_min)
+     - cascode24 keeps its 2:1 ratio (4 input and 8 common-base units now);
+       only cascode77 went to 1:1.
+     - large bench at ss_cold with each attempt (row vce_input_min, 0.339 V
+       in the 24 GHz case, 0.359 V in the 77 GHz case)
    * - 25
      - With the load resistance 1.46 times today's, F-1 at 77 GHz and ss_hot
        stays near 3.8 even with a noiseless cascode, since the buffer's noise
        is mostly its base resistance.
      - serious
-     - Open. The noise work starts from a written budget of F-1 by group and
-       judges each attempt by it.
-     - to be covered by the budget and each attempt's noise77 figures at
-       ss_hot and ff_hot
+     - The noise work started from a written budget of F-1 by group, with a
+       prediction before each attempt. Its verdict: the load node's own loss
+       (13.4 mS at ss_hot, mostly the buffer's input) keeps the load below
+       74 ohm, so even with lossless coils and no shunts NF at ss_hot would
+       stay near 7.3 dB.
+     - the budget and each attempt's noise77 figures at tt, ss_hot and
+       ff_hot (``doc/runs.rst``); the two predictions that missed by more
+       than 0.3 dB in ``doc/design_failures.rst``
    * - 26
      - A coil between the common-emitter collector and the common-base emitter
        presents -j37 ohm to the common-base emitter at 79 GHz, raises the
@@ -295,8 +304,11 @@ open here with the run that is to cover them.
        of it is diffusion capacitance that follows the current, and they raise
        the base resistance that makes most of the buffer's noise.
      - moderate
-     - Open. The buffer's size follows the noise budget.
-     - to be covered by the noise77 breakdown at ss_hot
+     - The buffer keeps five units: eight at the same current raised the
+       load node at ss_hot to 167 fF and the predicted S21 there to 6.3 dB,
+       and three raised NF by 0.8 dB.
+     - noise77 breakdown at ss_hot, load probe and load design
+       (``doc/runs.rst``, ``doc/design_failures.rst``)
    * - 28
      - CI took 32.5 minutes and 194 CPU minutes on 8 cores, which is more than
        100 minutes on a 2-core machine against the 120 minutes that CI allows.
@@ -324,8 +336,8 @@ machine, their Touchstone files were read again by an independent RF
 library, the sp77 decks were run again as AC analyses to split the 79 GHz
 gain by stage, and the README's first command was run from a clean clone as
 a new user runs it. Findings 36 and 39 belong to the noise work over 77 to
-81 GHz and stay open here with the run that is to cover them. The review of
-the mixer plan is kept with the mixer.
+81 GHz (``doc/runs.rst``, noise budget). The review of the mixer plan is
+kept with the mixer.
 
 .. list-table::
    :header-rows: 1
@@ -355,11 +367,12 @@ the mixer plan is kept with the mixer.
        input match, 2.2 dB in the first stage and 4.0 dB in the buffer. The
        buffer's own loss is not in the noise plan.
      - serious
-     - Open. The noise budget gives the buffer's own gain and noise factor
-       at each corner beside the first stage's gain, and sizes the buffer
-       from it.
-     - to be covered by the noise77 breakdown at ss_hot and ff_hot, with the
-       gain by stage recorded with each attempt
+     - The noise budget gives the buffer's terms at ss_hot and ff_hot beside
+       the first stage's gain and the gain by stage, and sized the buffer
+       from them. The drawn buffer costs more than its schematic showed,
+       which the match, its stacked pairs and the re-centred load recover.
+     - noise77 breakdown at ss_hot and ff_hot with each attempt, the gain by
+       stage and the load probe (``doc/runs.rst``)
    * - 37
      - In the 77 GHz mode the rfin77 path's gain peaks at 24 to 27 GHz (21.5
        dB at tt, 23.5 dB at ff_hot), above its in-band gain, because the
@@ -391,7 +404,8 @@ the mixer plan is kept with the mixer.
        middle node lowers NF at 77 GHz from 9.41 to 9.15 dB, and a shunt coil
        resonating it by at most 0.31 dB.
      - serious
-     - Open. The budget orders the work by what each change buys, the gain
-       ahead of the buffer and the buffer's own noise first.
-     - to be covered by noise77 at ss_hot and ff_hot with each attempt and
-       its prediction
+     - The budget ordered the work by what each change buys. The stacked
+       pairs took cascode77's middle node from 19.0 to 13.3 fF and moved NF
+       by 0.03 dB, as predicted.
+     - noise77 at tt, ss_hot and ff_hot with each attempt and its prediction
+       (``doc/runs.rst``)

@@ -1,11 +1,392 @@
 Recorded runs
 =============
 
-These runs answer the findings of the design reviews. The second cut is
-simulated with the drawn core (cascode24, cascode77 and bias_switch) from
-its extracted layout, with capacitance only, and with every other block
-from its schematic (leaf cells netlisted from xschem, estimated wire loads,
-lumped coils). Figures of the SystemVerilog model say so.
+These runs answer the findings of the design reviews. The design is
+simulated with the drawn cells (cascode24, cascode77 and bias_switch, and
+since the noise work output_buffer) from their extracted layout, with
+capacitance only, and with every other block from its schematic (leaf cells
+netlisted from xschem, estimated wire loads, lumped coils). Parts before
+the noise work had the buffer from its schematic. Figures of the
+SystemVerilog model say so.
+
+Noise work and the drawn buffer
+-------------------------------
+
+The figures of this part come from ``bash .ci/run`` with CI=true on a clean
+clone of commit "Schematic and netlist comments follow the retuned match,
+the four-unit 24 GHz path and the raised reference" (2026-12-24, 01:50 to
+02:01 UTC), with an empty HOME, on 8 cores. The 231 tests and the model's
+testbench passed, ``signoff run signoff/dasl_core.toml`` (now four drawn
+cells) ended in SIGNOFF PASS (15 s) and ``signoff run signoff/dasl.toml``
+in SIGNOFF OPEN (490 s) with only nf_77g open, which is pending, and the
+three planted circuit faults caught. The run exited 0 after 610 s of wall
+time and printed 60.1 CPU minutes. Every bench now simulates the output
+buffer from its extracted layout as well as the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Before the noise work
+   * - nf_77g (dB)
+     - 5.85
+     - 5.82
+     - 8.72
+     - 6.32
+     - 6.63, 6.55, 9.41, 7.20
+   * - s21_77g (dB)
+     - 17.46
+     - 15.29
+     - 9.88
+     - 18.03
+     - 16.56, 14.87, 9.37, 16.89
+   * - s21_24g (dB)
+     - 18.32
+     - 16.93
+     - 14.96
+     - 18.83
+     - 21.76, 20.29, 17.70, 22.31
+   * - nf_24g, stretch (dB)
+     - 3.03
+     - 2.90
+     - 4.44
+     - 3.35
+     - 2.79, 2.60, 4.23, 3.18
+   * - s22_77g (dB)
+     - -11.81
+     - -10.80
+     - -8.27
+     - -9.98
+     - -9.13, -10.93, -8.18, -8.35
+   * - s22_24g (dB)
+     - -14.07
+     - -13.82
+     - -32.09
+     - -12.31
+     - -8.34, -7.30, -7.56, -9.99
+   * - ip1db_79g, stretch (dBm)
+     - -20.04
+     - -19.94
+     - -15.71
+     - -22.25
+     - -19.66, -18.79, -15.78, -22.71
+
+NF at ss_hot fell by 0.69 dB and S21 there rose by 0.51 dB, against the
+1.5 to 2.5 dB and 3 dB or more that the plan hoped for; the noise budget
+below says why. ff_hot now meets 7 dB over the whole band. The 24 GHz band
+gave up 2.7 to 3.5 dB of gain to the 77 GHz band (C1 five times C2 and a
+smaller 24 GHz path) and keeps 2.96 dB over its limit at ss_hot. The
+stretch row ip1db_79g now misses -20 dBm at tt by 0.04 dB as well as at
+ff_hot, because the gain ahead of the buffer is higher. vce_input_min is
+0.339 V at ss_cold and vce_peak 1.490 V at ff_hot; power in the 77 GHz mode
+is 16.0 mW at tt with the raised reference current. The least S21 of the
+40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz and 16.41 dB
+at 24 GHz.
+
+The benches took 3408 CPU s (56.8 minutes) against 2106 s in the run of
+the next part. The yield bench rose from 372 to 636 s, large from 377 to
+647 s, model from 350 to 501 s and idle from 203 to 340 s: the extracted
+buffer adds 57 MOS fingers (its mirror of 33 fingers of 40 um and the rest
+of its reference circuit) and 20 npn13G2 to every transient. That leaves
+about 30 CPU minutes of the 90 for the mixer's benches, whose budget is 20.
+``doc/cpu_table.rst`` has every bench at every corner.
+
+Noise budget over 77 to 81 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Review findings 23 to 27, 36 and 39. The noise work was judged from a
+budget of the added noise F-1 by group, written before any change and
+kept up to date with each attempt. Every figure of this part comes from
+``signoff sim signoff/dasl.toml noise77 --corner CORNER --at record=1``
+(the recipe of ``make noise-record``) and ``tools/noise_breakdown.py`` on
+its output, one bench at one corner, with the core from its extracted
+layout and, from the third attempt on, the output buffer too. The shares
+of the breakdown are taken of the noise at the output, so the F-1 of a
+group is its share times F-1 of the whole amplifier at that frequency.
+
+Starting point
+^^^^^^^^^^^^^^
+
+The design at the start (cascode77 of 8 input and 16 common-base units,
+cascode24 of 5 and 10, the folded rows, the schematic buffer):
+
+.. list-table:: F-1 by group, 77 GHz / 81 GHz
+   :header-rows: 1
+
+   * - Group
+     - ss_hot
+     - ff_hot
+   * - input device
+     - 1.31 / 1.39
+     - 0.79 / 0.84
+   * - input cascode
+     - 1.69 / 1.99
+     - 0.56 / 0.66
+   * - base feed and bias switch
+     - 0.09 / 0.10
+     - 0.08 / 0.08
+   * - coils
+     - 0.73 / 0.77
+     - 0.48 / 0.48
+   * - load shunts
+     - 0.20 / 0.20
+     - 0.15 / 0.13
+   * - buffer units
+     - 2.39 / 1.58
+     - 1.74 / 1.06
+   * - buffer cascode
+     - 0.81 / 0.82
+     - 0.14 / 0.11
+   * - buffer bias and match
+     - 0.37 / 0.29
+     - 0.28 / 0.18
+   * - idle 24 GHz path
+     - 0.12 / 0.14
+     - 0.03 / 0.03
+   * - whole amplifier
+     - 7.73 / 7.30 (9.41 / 9.19 dB)
+     - 4.25 / 3.59 (7.20 / 6.62 dB)
+
+The 7 dB of the specification is F-1 of 4.01.
+
+Hand formulas
+^^^^^^^^^^^^^
+
+We use the usual picture of an inductively degenerated input matched to
+Rs = 50 ohm. Its transconductance from the source voltage is about
+Gm = wT / (2 w Rs), the current reaches the load node through the
+cascode's current gain alpha, and the load node has the resistance R_L
+at the upper pole, R_L = Q_L / (w C_L) for a loaded Q of Q_L and a node
+capacitance C_L. With T the device temperature and T0 = 290 K:
+
+- input device: (T/T0) ((rb + re)/Rs + gm Rs (w/wT)^2 / 2 + ...), which
+  no change of the load or the buffer moves;
+- input cascode: its collector noise 2qI reaches the load node in the
+  share ``|1 - alpha|^2``, set by the middle node's admittance against the
+  common-base device's emitter admittance, and its base resistance adds
+  (T/T0) rb_cb (w C_mid)^2 / (Gm^2 Rs); referred to the input this is
+  independent of the load;
+- buffer: mostly its base resistance, a voltage noise, so
+  (T/T0) R_n,buf / (Rs ``|A1|^2``) with A1 = Gm alpha R_L, which falls with
+  (Q_L / C_L)^2;
+- load shunts and the load coils: a conductance G_L at the load node,
+  (T/T0) G_L / (Rs (Gm alpha)^2), which falls with C_L / Q_L.
+
+Gain by stage at 77 GHz (an AC run on the same deck, source voltage to
+the input base, base to load node, load node to rfout) was -6.4, +3.8 and
++7.4 dB at ss_hot and -4.8, +3.7 and +11.9 dB at ff_hot. A current probe
+on the ss_hot deck gave ``|Z_L|`` = 39.3 ohm at 77 GHz, ``|alpha|`` = 0.75 and
+``|1 - alpha|^2`` = 0.36.
+
+The load probe (bench load_probe) says where R_L goes. At ss_hot and
+77 GHz the load node carries 14.0 mS of device loss (after the first
+attempt), and moving one block off the node at a time gives 1.8 mS and
+38 fF for cascode24's idle collectors, 1.1 mS and 32 fF for cascode77's
+eight common-base collectors, and 11.1 mS and 51 fF for the buffer's
+input with its wiring. So the buffer's input, its base resistance behind
+its input capacitance, is most of the loss on the load node as well as
+most of the buffer's noise, and it caps R_L near 70 ohm at ss_hot even
+with lossless coils and no shunts.
+
+What each attempt was expected to buy follows from these terms: fewer
+common-base collectors lower C_L (buffer and load terms), a smaller
+middle node lowers the cascode's term (weakly, finding 39), and each
+femtofarad that the drawn buffer adds raises both.
+
+The three attempts
+~~~~~~~~~~~~~~~~~~
+
+Each attempt was judged with noise77 at tt, ss_hot and ff_hot, sp77 at
+ss_hot, the large bench at ss_cold and the p1db bench at ff_hot, after
+``make load-design`` had centred the load on the load probe of every
+corner. The prediction was written down from the budget before the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - NF predicted, tt / ss_hot / ff_hot (dB)
+     - NF simulated, tt / ss_hot / ff_hot (dB)
+     - S21 at ss_hot, predicted / simulated (dB)
+     - Load node at ss_hot (fF)
+     - vce_input_min at ss_cold (V)
+     - ip1db_79g at ff_hot (dBm)
+   * - start
+     -
+     - 6.63 / 9.41 / 7.20
+     - / 9.37
+     - 160.8
+     - 0.330
+     - -22.71
+   * - 1, cascode77 with 8 common-base units
+     - 5.9 / 8.4 / 6.3
+     - 6.08 / 8.86 / 6.55
+     - 10.7 / 10.41
+     - 130.7
+     - 0.329
+     - below -24
+   * - 2, stacked cascode pairs
+     - 6.08 / 8.85 / 6.55
+     - 6.05 / 8.83 / 6.54
+     - 10.35 / 10.32
+     - 134.5
+     - 0.328
+     - below -24
+   * - 3, buffer drawn, first cut
+     - 6.3 / 9.1 / 6.8
+     - 6.38 / 9.28 / 6.91
+     - 8.1 / 7.85
+     - 149.8
+     - 0.328
+     - -20.26
+   * - 3, buffer drawn, final
+     - 5.9 / 8.43 / 6.5
+     - 5.85 / 8.72 / 6.32
+     - 10.27 / 9.88
+     - 141.0
+     - 0.339
+     - -22.25
+
+"Below -24" means that the p1db bench's first level, -24 dBm, is already
+compressed by more than 1 dB against its -40 dBm reference, so the bench
+gives no figure; it is a stretch row.
+
+**Attempt 1.** cascode77 got one common-base unit for each of its 8
+input units, at their density, drawn in the folded rows of 4 and 4.
+cascode24 kept 5 and 10. The load probe at ss_hot fell from 160.8 to
+130.7 fF. The loaded Q of 5.5 could no longer be reached (the node's own
+loss already sets a lower Q at ss_hot), so the load was centred at Q 5.
+The input cascode's F-1 fell only from 1.69 to 1.55 at ss_hot: halving
+the common-base units halved their junction capacitance on the middle
+node but doubled their base resistance, whose noise reaches the load
+through the same middle-node capacitance, and the current probe showed
+``|alpha|`` unchanged at 0.76 (``|1 - alpha|^2`` from 0.36 to 0.32). The
+prediction at ss_hot missed by 0.46 dB (see
+``doc/design_failures.rst``).
+
+**Attempt 2.** Each common-base unit of both cascodes stands directly
+over its input unit, the middle node is a short Metal2 link in each pair
+with one narrow Metal3 join, and the load strap runs along the top of
+the common-base row. cascode77's middle node fell from 19.0 fF (folded 4
+and 4) to 13.3 fF of extracted wiring, against an aim of 8 fF: the kit
+cell's own metal puts 0.92 fF on it for each pair. The load node's wiring
+rose by 3.8 fF, since cascode24's strap now spans its reference gap. As
+finding 39 expected, the figures moved by 0.03 dB at most.
+
+**Attempt 3.** The output buffer became the fourth drawn cell. Its
+layout added 13 fF to the load node through its input and base
+(``buffer_input_cap``), 10.7 fF to its own middle node and 9.4 fF to its
+collector, and the output match, tuned on the schematic, no longer
+matched (S22 of -2.7 dB at tt). Retuned and with the load centred again,
+the first cut gave S21 of 7.85 dB at ss_hot, under the 8 dB of the
+specification. The final state of the attempt recovers it:
+
+- the buffer's common-base units stacked over its common-emitter units
+  like the core's pairs (middle node 8.7 fF);
+- Rcol 15 ohm instead of 30, a peaking coil of 240 pH and a match coil of
+  290 pH, tuned with the rsil in place, since its body capacitance
+  resonates with the coil (S22 from -8.2 to -14.1 dB over every corner
+  and both bands);
+- cascode24 of 4 input and 8 common-base units instead of 5 and 10,
+  which takes about 8 fF of idle collectors off the load node in the
+  77 GHz mode, with its input matched again for noise (gate coil 0.8 nH,
+  emitter coil 20 pH);
+- the reference current of both paths raised from 1 to 1.2 mA (the bias
+  switch's mirror of 30 fingers instead of 25), which moves current from
+  the budget's spare into the input devices (16.0 mW at tt in the 77 GHz
+  mode);
+- the load centred with C1 five times C2 instead of four, which trades
+  the 24 GHz band's margin for ``|Z_L|`` at 77 to 81 GHz (46.6 ohm at
+  77 GHz and ss_hot against 40.5 ohm).
+
+The buffer's size follows the budget. With 8 units at the same current
+its base resistance falls by 5/8, but the load probe at ss_hot rose to
+167.3 fF and the load design then predicted 6.3 dB of S21 at ss_hot, so
+5 units were kept. Three units raised NF at ss_hot by 0.8 dB in a
+what-if run on the first attempt's deck, with the load not centred again.
+
+In the final state at ss_hot the added noise splits as: input device
+1.34, input cascode 1.29, coils 0.57, base feed 0.08, buffer units 1.77,
+buffer cascode 0.77, buffer bias and match 0.30, load shunts 0.21, idle
+path 0.08 (F-1 of 6.44 at 77 GHz, 8.72 dB). At ff_hot it is 3.29
+(6.32 dB), with the buffer's units at 1.11.
+
+The budget's verdict
+~~~~~~~~~~~~~~~~~~~~
+
+The input device, its cascode, the coils and the base feed make 3.28 of
+F-1 at 77 GHz and ss_hot, which no change of the load or the buffer
+touches. 7 dB leaves 0.73 for the buffer, the load shunts and the idle
+path, which make 3.13 today, so the voltage gain to the load node would
+have to double (the buffer's term falls with its square). The load
+node's own loss at ss_hot and 77 GHz is 13.4 mS (load probe), most of it
+the buffer's base resistance behind its input capacitance, so R_L stays
+below 74 ohm even with lossless coils and no shunts. At that bound the
+buffer's term would be 1.0 and F-1 4.4 (7.3 dB). A buffer of more units
+lowers its base resistance but adds to the same loss and capacitance
+(the 8-unit check above), and one of fewer units is noisier. Within the
+specification's topology (cascodes, one shared load, a common-emitter
+buffer, coils of Q 15) 7 dB at ss_hot is therefore out of reach, and
+8.72 dB is the best figure of the three attempts. The row is met at tt,
+ss_cold and ff_hot.
+
+Extraction of the four drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract signoff/dasl_core.toml CELL`` on the final layout gives
+this wiring capacitance (every capacitance that touches the net, in fF),
+against the folded core before the noise work and the buffer's first
+drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, net
+     - before
+     - now
+   * - cascode77 out (load node)
+     - 9.5 (16 folded units)
+     - 6.5
+   * - cascode77 mid
+     - 25.9 (16 folded units)
+     - 13.3
+   * - cascode77 in / emit
+     - 9.2 / 10.6
+     - 9.1 / 10.4
+   * - cascode24 out (load node)
+     - 5.9 (5 and 10 units)
+     - 6.4
+   * - cascode24 mid
+     - 17.1
+     - 11.0
+   * - output_buffer in (load node)
+     - 4.9 (first drawing)
+     - 4.3
+   * - output_buffer base
+     - 17.3
+     - 16.2
+   * - output_buffer mid
+     - 10.7
+     - 8.7
+   * - output_buffer col
+     - 9.4
+     - 9.4
+
+The core alone (row core_load_cap) reads 59.1, 62.8, 66.1 and 56.0 fF at
+tt, ss_cold, ss_hot and ff_hot against its schematic's 47.2, 50.9, 54.0 and
+44.1 fF, and the buffer alone (row buffer_input_cap) 55.2, 56.9, 55.7 and
+52.6 fF against 40.5, 43.1, 43.3 and 37.4 fF (``signoff run
+signoff/dasl_core.toml``, and the same configuration with no layout for
+the schematic). The load probe of the whole IP in the 77 GHz mode reads
+122.0, 128.4, 141.0 and 117.6 fF with 7.3, 9.2, 13.4 and 6.0 mS at
+77 GHz, and ``make load-design`` (``--centre gain --q-loaded 5 --c1-ratio
+5``) gives L1 49.87 pH, L2 35.24 pH, C1 635 fF, C2 5 fF, R_mid 65 ohm and
+R_load 1.08 kohm, with the 77 GHz peak at 83.5, 81.4, 79.5 and 85.7 GHz.
+
 
 Bias switch in wide fingers: CPU of the sign-off
 ------------------------------------------------

@@ -70,6 +70,55 @@ proc device {gen params} {
 proc jump {xa xb y} { rect m2 [expr {$xa-0.43}] [expr {$y-0.185}] [expr {$xb+0.43}] [expr {$y+0.185}] }
 # substrate tap between npn13G2 rings (x: gap centre, y: row centre)
 proc subtap {x y} { rect psc [expr {$x-0.2}] [expr {$y-0.7}] [expr {$x+0.2}] [expr {$y+0.7}] }
+# a row of units: dummy, units, references, units, dummy, with substrate
+# taps between; returns the x of every unit, of the units, of the references
+# and of the gaps between neighbouring units
+proc unit_row {nunit nref} {
+    global PX
+    set nl [expr {$nunit/2}]
+    set kinds [concat D [lrepeat $nl U] [lrepeat $nref R] [lrepeat [expr {$nunit-$nl}] U] D]
+    set n0 [llength $kinds]
+    set xs {}; set xu {}; set xr {}; set xgap {}
+    for {set i 0} {$i < $n0} {incr i} {
+        set x [expr {($i - ($n0-1)/2.0)*$PX}]
+        lappend xs $x
+        place npn13G2 $x 0
+        if {$i} { subtap [expr {$x-3.35}] 0.025 }
+        switch [lindex $kinds $i] { U {lappend xu $x} R {lappend xr $x} }
+        if {[lindex $kinds $i] eq "U" && [lindex $kinds $i-1] eq "U"} { lappend xgap [expr {$x-3.35}] }
+    }
+    return [list $xs $xu $xr $xgap]
+}
+# stacked pairs: each lower unit's C straight up to the E of the unit above
+# (up to ytop), joined on Metal3 at yj; E of the lower unit down to the emitter strap
+proc pair_links {xs ytop yj} {
+    foreach x $xs {
+        rect m1 [expr {$x-0.15}] 1.02 [expr {$x+0.15}] 1.56
+        via $x 1.41 via1 0.3
+        rect m2 [expr {$x-0.15}] 1.26 [expr {$x+0.15}] $ytop
+        via $x $yj via2 0.3
+        via $x 0 via2 0.5
+    }
+    rect m3 [expr {[lindex $xs 0]-0.15}] [expr {$yj-0.1}] [expr {[lindex $xs end]+0.15}] [expr {$yj+0.1}]
+    pin mid m3 [lindex $xs 0] $yj
+}
+# bases of a row joined on Metal1 along each half, both halves down to yin
+proc base_halves {xa xl xr1 xb yin} {
+    rect m1 [expr {$xa-0.925}] -1.25 [expr {$xl+0.925}] -1.01
+    rect m1 [expr {$xr1-0.925}] -1.25 [expr {$xb+0.925}] -1.01
+    foreach x [list $xl $xr1] {
+        rect m1 [expr {$x-0.3}] -1.25 [expr {$x+0.3}] [expr {$yin-0.3}]
+        via $x $yin {via1 via2} 0.6
+    }
+}
+# end dummies: C, B, E tied on Metal1 to the substrate taps and down to yg
+proc dummies {xs yg} {
+    foreach x $xs {
+        rect m1 [expr {$x-3.55}] -1.26 [expr {$x+3.55}] 1.26
+        rect m1 [expr {$x-0.3}] -1.26 [expr {$x+0.3}] [expr {$yg-0.3}]
+        via $x $yg via1 0.6
+    }
+}
 
 # ---- npn13G2 pins, relative to the unit's origin (upright; a flipped unit mirrors y)
 # E: Metal1/Metal2 pad at 0; B: Metal1 strip at y -1.25..-1.01; C: Metal1 strip at y 1.02..1.26
@@ -86,20 +135,10 @@ proc cascode {name} {
     load $name
     # input row: dummy, inputs, references, inputs, dummy
     set nl [expr {$nin/2}]
-    set kinds [concat D [lrepeat $nl I] [lrepeat $nref R] [lrepeat [expr {$nin-$nl}] I] D]
-    set n0 [llength $kinds]
     set YIN -4.4; set YG -5.8                      ;# in bus, gnd bus
     set YC 6.21; set YU [expr {$YC+6.66}]          ;# common-base rows, rings shared with the row below
     set YJ 3.3                                     ;# mid join, over the shared ring
-    set xs {}; set xi {}; set xr {}; set xgap {}
-    for {set i 0} {$i < $n0} {incr i} {
-        set x [expr {($i - ($n0-1)/2.0)*$PX}]
-        lappend xs $x
-        place npn13G2 $x 0
-        if {$i} { subtap [expr {$x-3.35}] 0.025 }
-        switch [lindex $kinds $i] { I {lappend xi $x} R {lappend xr $x} }
-        if {[lindex $kinds $i] eq "I" && [lindex $kinds $i-1] eq "I"} { lappend xgap [expr {$x-3.35}] }
-    }
+    lassign [unit_row $nin $nref] xs xi xr xgap
     set x0 [lindex $xs 0]; set x1 [lindex $xs end]
     set xa [lindex $xi 0]; set xb [lindex $xi end]
     # common-base units over each input unit: the lower upright, the upper flipped
@@ -112,34 +151,15 @@ proc cascode {name} {
         subtap $x [expr {$YC+0.025}]
         if {$stack == 2} { subtap $x [expr {$YU-0.025}] }
     }
-    # mid: C of each input unit straight up to E of the units above, joined on Metal3
-    foreach x $xi {
-        rect m1 [expr {$x-0.15}] 1.02 [expr {$x+0.15}] 1.56
-        via $x 1.41 via1 0.3
-        rect m2 [expr {$x-0.15}] 1.26 [expr {$x+0.15}] $ytop
-        via $x $YJ via2 0.3
-        via $x 0 via2 0.5
-    }
-    rect m3 [expr {$xa-0.15}] [expr {$YJ-0.1}] [expr {$xb+0.15}] [expr {$YJ+0.1}]
-    pin mid m3 $xa $YJ
+    pair_links $xi $ytop $YJ
     # in: bases joined on Metal1 along each half, the halves on Metal3 under the references
     set xl [lindex $xi [expr {$nl-1}]]; set xr1 [lindex $xi $nl]
-    rect m1 [expr {$xa-0.925}] -1.25 [expr {$xl+0.925}] -1.01
-    rect m1 [expr {$xr1-0.925}] -1.25 [expr {$xb+0.925}] -1.01
-    foreach x [list $xl $xr1] {
-        rect m1 [expr {$x-0.3}] -1.25 [expr {$x+0.3}] [expr {$YIN-0.3}]
-        via $x $YIN {via1 via2} 0.6
-    }
+    base_halves $xa $xl $xr1 $xb $YIN
     rect m3 [expr {$xl-0.4}] [expr {$YIN-0.4}] [expr {$xr1+0.4}] [expr {$YIN+0.4}] ;# in bus
     rect m3 [expr {$xa-0.6}] -0.6 [expr {$xb+0.6}] 0.6                           ;# emitter strap
     pin emit m3 0 0
     pin in m3 [expr {$xl+1.5}] $YIN
-    # dummies: C, B, E tied on Metal1 to the substrate taps and the gnd bus
-    foreach x [list $x0 $x1] {
-        rect m1 [expr {$x-3.55}] -1.26 [expr {$x+3.55}] 1.26
-        rect m1 [expr {$x-0.3}] -1.26 [expr {$x+0.3}] [expr {$YG-0.3}]
-        via $x $YG via1 0.6
-    }
+    dummies [list $x0 $x1] $YG
     rect m2 [expr {$x0-0.4}] [expr {$YG-0.4}] [expr {$x1+0.4}] [expr {$YG+0.4}] ;# gnd bus
     pin gnd m2 [expr {$x0+1.5}] $YG
     # reference units: C, B, E joined; bias up from the first, refbase from the last
@@ -409,18 +429,9 @@ proc output_buffer {} {
 
     # common-emitter row: dummy, units, references, units, dummy
     set nl [expr {$nout/2}]
-    set kinds [concat D [lrepeat $nl O] [lrepeat $nref R] [lrepeat [expr {$nout-$nl}] O] D]
-    set n0 [llength $kinds]
     set YIN -4.4; set YG -5.8
     set Yc 6.21; set YJ 3.3                        ;# common-base row, mid join
-    set xs {}; set xo {}; set xr {}
-    for {set i 0} {$i < $n0} {incr i} {
-        set x [expr {($i - ($n0-1)/2.0)*$PX}]
-        lappend xs $x
-        place npn13G2 $x 0
-        if {$i} { subtap [expr {$x-3.35}] 0.025 }
-        switch [lindex $kinds $i] { O {lappend xo $x} R {lappend xr $x} }
-    }
+    lassign [unit_row $nout $nref] xs xo xr
     set x0 [lindex $xs 0]; set x1 [lindex $xs end]
     set xa [lindex $xo 0]; set xb [lindex $xo end]
     set xl [lindex $xo [expr {$nl-1}]]; set xr1 [lindex $xo $nl]
@@ -433,31 +444,12 @@ proc output_buffer {} {
         set prevx $x
     }
 
-    # mid: C of each common-emitter unit straight up to E above, joined on Metal3
-    foreach x $xo {
-        rect m1 [expr {$x-0.15}] 1.02 [expr {$x+0.15}] 1.56
-        via $x 1.41 via1 0.3
-        rect m2 [expr {$x-0.15}] 1.26 [expr {$x+0.15}] $Yc
-        via $x $YJ via2 0.3
-        via $x 0 via2 0.5
-    }
-    rect m3 [expr {$xa-0.15}] [expr {$YJ-0.1}] [expr {$xb+0.15}] [expr {$YJ+0.1}]
-    pin mid m3 $xa $YJ
+    pair_links $xo $Yc $YJ
     rect m3 [expr {$xa-0.6}] -0.6 [expr {$xb+0.6}] 0.6                           ;# emitter strap
     # base: each half on Metal1, joined on Metal3 under the references
-    rect m1 [expr {$xa-0.925}] -1.25 [expr {$xl+0.925}] -1.01
-    rect m1 [expr {$xr1-0.925}] -1.25 [expr {$xb+0.925}] -1.01
-    foreach x [list $xl $xr1] {
-        rect m1 [expr {$x-0.3}] -1.25 [expr {$x+0.3}] [expr {$YIN-0.3}]
-        via $x $YIN {via1 via2} 0.6
-    }
+    base_halves $xa $xl $xr1 $xb $YIN
     rect m3 [expr {$xl-0.3}] [expr {$YIN-0.2}] [expr {$xr1+0.3}] [expr {$YIN+0.2}]
-    # dummies: C, B, E tied on Metal1 to the substrate taps and the gnd bus
-    foreach x [list $x0 $x1] {
-        rect m1 [expr {$x-3.55}] -1.26 [expr {$x+3.55}] 1.26
-        rect m1 [expr {$x-0.3}] -1.26 [expr {$x+0.3}] [expr {$YG-0.3}]
-        via $x $YG via1 0.6
-    }
+    dummies [list $x0 $x1] $YG
     # col: collectors joined on Metal1 over the row; vcc: bases joined below it
     rect m1 [expr {$xa-0.975}] [expr {$Yc+1.02}] [expr {$xb+0.975}] [expr {$Yc+1.26}]
     set xvl [expr {$x0-2.0}]

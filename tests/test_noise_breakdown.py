@@ -82,12 +82,22 @@ def test_extracted_devices_grouped_by_terminals(tmp_path):
         "X7 mid in emit gnd npn13g2 nx=1",
         "X8 bias refbase gnd gnd npn13g2 nx=1",
         ".ends",
+        ".subckt output_buffer in col rtop match out mid pbias vcc gnd",
+        "X2 col vcc mid gnd npn13g2 nx=1",
+        "X5 mid base emit gnd npn13g2 nx=1",
+        "X9 rbias rbase remit gnd npn13g2 nx=1",
+        "X12 base rbias gnd rppd l=3.62u w=1u",
+        ".ends",
     ], "cells.spice")
     roles = nb.core_roles(netlist)
     assert nb.group_of("q.xdut.xcore.xc77.x7.qnpn13g2", roles) == "input device"
     assert nb.group_of("q.xdut.xcore.xc77.x3.qnpn13g2", roles) == "input cascode"
     assert nb.group_of("q.xdut.xcore.xc24.x3.qnpn13g2", roles) == "idle 24 GHz path"
     assert nb.group_of("q.xdut.xcore.xc77.x8.qnpn13g2", roles) == "base feed and bias switch"
+    assert nb.group_of("q.xdut.xbuffer.x5.qnpn13g2", roles) == "buffer units"
+    assert nb.group_of("q.xdut.xbuffer.x2.qnpn13g2", roles) == "buffer cascode"
+    assert nb.group_of("q.xdut.xbuffer.x9.qnpn13g2", roles) == "buffer bias and match"
+    assert nb.group_of("n.xdut.xbuffer.x12.nr1", roles) == "buffer bias and match"
 
 
 def test_netlist_without_the_input_device_fails(tmp_path):

@@ -66,43 +66,50 @@ def device_totals(generators):
     return {name: value for name, value in generators.items() if not is_part(name)}
 
 
-def core_roles(path):
-    """Groups of the 77 GHz cascode's npn13G2 instances by their terminals.
+# Roles of the npn13G2 instances of the drawn cells by (collector, base, emitter)
+TERMINAL_ROLES = {
+    "cascode77": ({("mid", "in", "emit"): "input device", ("out", "vcc", "mid"): "input cascode"},
+                  "base feed and bias switch"),
+    "output_buffer": ({("mid", "base", "emit"): "buffer units", ("col", "vcc", "mid"): "buffer cascode"},
+                      "buffer bias and match"),
+}
 
-    The extracted core names its devices X0, X1, ..., so the input device and
-    the cascode are told apart by collector, base and emitter.
+
+def core_roles(path):
+    """Groups of the 77 GHz cascode's and the buffer's instances by their terminals.
+
+    An extracted cell names its devices X0, X1, ..., so the input device, the
+    cascode and the buffer units are told apart by collector, base and emitter.
+    Keys are (cell, instance).
     """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise BreakdownError(f"cannot read {path}: {error.strerror}")
-    roles, inside = {}, False
+    roles, cell = {}, None
     for line in lines:
         words = line.lower().split()
         if not words:
             continue
         if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == "cascode77"
+            cell = words[1] if len(words) > 1 and words[1] in TERMINAL_ROLES else None
         elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
-            terminals = tuple(words[1:4])
-            if "npn13g2" in words and terminals == ("mid", "in", "emit"):
-                roles[words[0]] = "input device"
-            elif "npn13g2" in words and terminals == ("out", "vcc", "mid"):
-                roles[words[0]] = "input cascode"
-            else:
-                roles[words[0]] = "base feed and bias switch"
+            cell = None
+        elif cell and words[0].startswith("x"):
+            by_terminals, rest = TERMINAL_ROLES[cell]
+            role = by_terminals.get(tuple(words[1:4])) if "npn13g2" in words else None
+            roles[(cell, words[0])] = role or rest
     if not any(role == "input device" for role in roles.values()):
         raise BreakdownError(f"{path}: no input device of cascode77")
     return roles
 
 
 def group_of(device, roles=None):
-    instance = re.search(r"\.xcore\.xc77\.([^.]+)\.", device)
-    if roles and instance and instance.group(1) in roles:
-        return roles[instance.group(1)]
+    for cell, pattern in (("cascode77", r"\.xcore\.xc77\.([^.]+)\."), ("output_buffer", r"\.xbuffer\.([^.]+)\.")):
+        instance = re.search(pattern, device)
+        if roles and instance and (cell, instance.group(1)) in roles:
+            return roles[(cell, instance.group(1))]
     for group, pattern in GROUPS:
         if re.search(pattern, device):
             return group

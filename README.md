@@ -30,42 +30,43 @@ DASL is a dual-band low-noise amplifier IP for an automotive FMCW radar receiver
 
 ## Results
 
-Every figure below comes from the `bash .ci/run` of 2026-12-23 22:52 to 22:59 UTC on a clean clone of commit "Bias switch rows only as wide as its widest row, ties sized for Magic's contact packing", with an empty HOME, on a machine without matplotlib, pillow or pytest, which .ci/run installed. The drawn core (cascode24, cascode77, bias_switch) is simulated from its extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the row core_load_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g failing, which is on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
+Every figure below comes from the `bash .ci/run` of 2026-12-24 01:50 to 02:01 UTC on a clean clone of commit "Schematic and netlist comments follow the retuned match, the four-unit 24 GHz path and the raised reference", with an empty HOME. The drawn cells (cascode24, cascode77, bias_switch, output_buffer) are simulated from their extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the rows core_load_cap and buffer_input_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g failing, which is on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
-| s21_24g | ≥ 12 | 21.75 | 20.29 | 17.69 | 22.30 | dB | met |
-| s21_77g | ≥ 8 | 16.56 | 14.87 | 9.36 | 16.88 | dB | met |
-| nf_77g | ≤ 7 | 6.63 | 6.55 | 9.41 | 7.20 | dB | missed at ss_hot and ff_hot, pending |
-| nf_24g | ≤ 4.5 (stretch) | 2.79 | 2.60 | 4.23 | 3.18 | dB | met |
-| s11_24g | ≤ -7 | -13.34 | -11.84 | -8.83 | -14.43 | dB | met |
-| s11_77g | ≤ -7 | -14.88 | -14.10 | -14.86 | -15.21 | dB | met |
-| s22_24g (own) | ≤ -7 | -8.34 | -7.29 | -7.55 | -9.98 | dB | met |
-| s22_77g (own) | ≤ -7 | -9.13 | -10.93 | -8.18 | -8.35 | dB | met |
-| isolation_24port_at_24g | ≤ -15 | -54.67 | -56.61 | -50.58 | -53.06 | dB | met |
-| isolation_24port_at_77g | ≤ -15 | -44.36 | -46.16 | -48.19 | -43.81 | dB | met |
-| k_24mode | ≥ 1 | 26.5 | 42.1 | 47.8 | 17.9 |  | met |
-| k_77mode | ≥ 1 | 15.6 | 23.0 | 27.9 | 11.7 |  | met |
-| delta_24mode | ≤ 1 | 0.975 | 0.978 | 0.963 | 0.972 |  | met |
-| delta_77mode | ≤ 1 | 0.977 | 0.980 | 0.962 | 0.975 |  | met |
-| off_path_ic | ≤ 1 | 0.544 | 0.531 | 0.531 | 0.557 | uA | met |
-| power_24mode | ≤ 18 | 12.45 |  |  |  | mW | met |
-| power_77mode | ≤ 18 | 14.59 |  |  |  | mW | met |
+| s21_24g | ≥ 12 | 18.32 | 16.93 | 14.96 | 18.83 | dB | met |
+| s21_77g | ≥ 8 | 17.46 | 15.29 | 9.88 | 18.03 | dB | met |
+| nf_77g | ≤ 7 | 5.85 | 5.82 | 8.72 | 6.32 | dB | missed at ss_hot, pending: out of reach after three attempts |
+| nf_24g | ≤ 4.5 (stretch) | 3.03 | 2.89 | 4.44 | 3.35 | dB | met |
+| s11_24g | ≤ -7 | -11.50 | -11.07 | -16.52 | -12.60 | dB | met |
+| s11_77g | ≤ -7 | -15.15 | -14.18 | -13.76 | -15.54 | dB | met |
+| s22_24g (own) | ≤ -7 | -14.07 | -13.82 | -32.09 | -12.31 | dB | met |
+| s22_77g (own) | ≤ -7 | -11.81 | -10.80 | -8.27 | -9.98 | dB | met |
+| isolation_24port_at_24g | ≤ -15 | -58.53 | -59.62 | -53.56 | -57.57 | dB | met |
+| isolation_24port_at_77g | ≤ -15 | -42.65 | -44.51 | -46.39 | -41.47 | dB | met |
+| k_24mode | ≥ 1 | 48.2 | 57.6 | 96.1 | 43.8 |  | met |
+| k_77mode | ≥ 1 | 33.3 | 26.6 | 60.7 | 26.3 |  | met |
+| delta_24mode | ≤ 1 | 0.976 | 0.979 | 0.964 | 0.972 |  | met |
+| delta_77mode | ≤ 1 | 0.976 | 0.980 | 0.960 | 0.974 |  | met |
+| off_path_ic | ≤ 1 | 0.543 | 0.530 | 0.530 | 0.556 | uA | met |
+| power_24mode | ≤ 18 | 12.60 |  |  |  | mW | met |
+| power_77mode | ≤ 18 | 16.02 |  |  |  | mW | met |
 | gain_yield | ≥ 0.95 |  | 1 (40 samples) |  |  |  | met |
-| vce_input_min | ≥ 0.3 | 0.496 | 0.330 | 0.468 | 0.719 | V | met |
-| vce_peak | ≤ 1.6 |  |  |  | 1.380 | V | met |
-| vce_peak_powerdown (own) | ≤ 1.6 |  |  |  | 1.301 | V | met |
-| idle_vce (own) | ≤ 1.6 |  |  |  | 1.256 | V | met |
+| vce_input_min | ≥ 0.3 | 0.501 | 0.339 | 0.466 | 0.718 | V | met |
+| vce_peak | ≤ 1.6 |  |  |  | 1.490 | V | met |
+| vce_peak_powerdown (own) | ≤ 1.6 |  |  |  | 1.289 | V | met |
+| idle_vce (own) | ≤ 1.6 |  |  |  | 1.231 | V | met |
 | function_typical | ≥ 2 | 2 |  |  |  |  | met |
 | function | ≥ 2 | 2 | 2 | 2 | 2 |  | met |
 | startup | ≤ 5 | 1.465 | 1.744 | 1.546 | 1.256 | us | met |
-| ptat_loop | ≥ 45 | 73.0 | 74.9 | 75.1 | 71.5 | deg | met |
+| ptat_loop | ≥ 45 | 73.1 | 74.9 | 75.1 | 71.5 | deg | met |
 | decode_midrail (own) | = 1 | 1 | 1 | 1 | 1 |  | met |
-| model_gain_77g (model) | ≤ 1 | 0.003 | 0.004 | 0.008 | 0.005 | dB | met |
-| ip1db_79g | ≥ -20 (stretch) | -19.66 | -18.79 | -15.78 | -22.71 | dBm | missed at ff_hot, stretch |
-| core_load_cap (own, core alone) | ≤ 101.4 | 89.4 | 95.3 | 100.5 | 84.4 | fF | met |
+| model_gain_77g (model) | ≤ 1 | 0.002 | 0.005 | 0.008 | 0.005 | dB | met |
+| ip1db_79g | ≥ -20 (stretch) | -20.04 | -19.94 | -15.71 | -22.25 | dBm | missed at tt and ff_hot, stretch |
+| core_load_cap (own, core alone) | ≤ 66.95 | 59.1 | 62.8 | 66.1 | 56.0 | fF | met |
+| buffer_input_cap (own, buffer alone) | ≤ 59.0 | 55.2 | 56.9 | 55.7 | 52.6 | fF | met |
 
-The four planted faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, and C1 of the shared load drawn 9.45 um long instead of 19.45 um fails s21_77g at every corner. The least S21 over 77 to 81 GHz of the 40 mismatch samples at ss_cold is 13.51 dB. The signoff run of the whole IP took 326 s of wall time on 8 cores and the whole of `.ci/run` 415 s, which printed 37.4 CPU minutes, within the 90 CPU minutes that CI is held to (an earlier run of the same netlist printed 50.7, since the machine's speed varies between runs). Spread over two cores that is 19 to 26 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 17.4 to 21.0 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
+The four planted faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, and C1 of the shared load drawn 10.52 um long instead of 20.52 um fails s21_77g at ss_hot. nf_77g stays pending at ss_hot only: the noise budget in `doc/runs.rst` and three recorded attempts (cascode77 with one common-base unit per input unit, the cascode units stacked over the input units, the output buffer drawn with the load centred again) took it from 9.41 to 8.72 dB, and show that the input stage, its cascode and the coils alone leave too little of the 7 dB for the buffer, whose own input loss keeps the load resistance under 74 ohm at ss_hot. The least S21 of the 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz. The signoff run of the whole IP took 490 s of wall time on 8 cores and the whole of `.ci/run` 610 s, which printed 60.1 CPU minutes, within the 90 CPU minutes that CI is held to; the extracted buffer added about 20 CPU minutes to the benches. Spread over two cores that is about 30 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 14.4 to 17.7 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the noise budget and its attempts, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
 
 ## Running it
 
