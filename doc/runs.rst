@@ -388,6 +388,87 @@ the schematic). The load probe of the whole IP in the 77 GHz mode reads
 R_load 1.08 kohm, with the 77 GHz peak at 83.5, 81.4, 79.5 and 85.7 GHz.
 
 
+The README's commands after the noise work
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each command of the README's tables ran once in the CI run's clean clone
+after it (2026-12-24, 02:01 to 02:18 UTC), with an empty HOME and only PATH
+and PDK_ROOT in the environment, ``make p1db-sweep`` with
+``P1DB_JOBS=4`` and beside ``make -j4 results``. CPU is user and system time
+of the command and everything it waited for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Exit
+     - Wall (s)
+     - CPU (s)
+     - What it gave
+   * - ``make -j4 results``
+     - 0
+     - 455
+     - 1922
+     - every bench with rows at tt, the same figures as the CI run at tt,
+       each row naming the extracted layout of bias_switch, cascode24,
+       cascode77 and output_buffer and the schematic of the other cells
+   * - ``make touchstone``
+     - 0
+     - 71
+     - 212
+     - eight files, each read back with the bench's figures
+   * - ``make crossings``
+     - 0
+     - 149
+     - 728
+     - every row met except power_77mode at ff_hot_lv (21.04 mW, a row
+       stated at tt), as before
+   * - ``make load-design``
+     - 0
+     - 92
+     - 274
+     - the load as drawn: C1 20.521 um a side, L1 49.87 pH, L2 35.24 pH
+   * - ``make noise-record``
+     - 0
+     - 32
+     - 31
+     - nf_77g 8.72 dB and NFmin 8.64 dB at ss_hot; the breakdown of that
+       commit counted the extracted buffer's devices as bias, which the
+       next commit mends (the shares above are from the mended tool)
+   * - ``make layout-png``
+     - 0
+     - 0.4
+     - 0.3
+     - ``doc/img/dasl_core_layout.png``, now with the buffer
+   * - ``make p1db-sweep``
+     - 0
+     - 501
+     - 1326
+     - input P1dB -20.22, -20.15, -15.75 and -22.22 dBm and output P1dB
+       -2.90, -5.80, -6.53 and -3.65 dBm at tt, ss_cold, ss_hot and ff_hot
+       (gain at -40 dBm 18.32, 15.35, 10.21 and 19.56 dB)
+   * - ``make model-test``
+     - 0
+     - 56
+     - 56
+     - every check of the testbench passed
+   * - ``bash .ci/run``
+     - 0
+     - 610
+     - 3605
+     - the run above
+   * - ``make datasheet-tables``
+     - 0
+     - 0.5
+     - 0.4
+     - the three generated tables of the datasheet
+   * - ``make datasheet-plots``
+     - 0
+     - 2
+     - 2.7
+     - the four plots of the datasheet
+
+
 Bias switch in wide fingers: CPU of the sign-off
 ------------------------------------------------
 
