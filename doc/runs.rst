@@ -87,6 +87,11 @@ is 16.0 mW at tt with the raised reference current. The least S21 of the
 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz and 16.41 dB
 at 24 GHz.
 
+Not checked: the current density of the collector and load straps of the
+drawn cells, which are Metal1 0.24 um wide and carry up to a few mA, against
+the kit's electromigration rule, which sits in its process specification (a
+PDF that was not read here).
+
 The benches took 3408 CPU s (56.8 minutes) against 2106 s in the run of
 the next part. The yield bench rose from 372 to 636 s, large from 377 to
 647 s, model from 350 to 501 s and idle from 203 to 340 s: the extracted
