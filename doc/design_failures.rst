@@ -502,6 +502,32 @@ plots had been drawn from hand-picked folders before, so the default never
 ran. The plot tool now passes over everything under ``faults/``, and a test
 holds it to the sign-off's own run beside a fault's.
 
+Noise figure at ss_hot after the budget: three attempts
+-------------------------------------------------------
+
+The row nf_77g stays pending at ss_hot after three attempts made from the
+noise budget of ``doc/runs.rst``, each with the load centred again on the
+load probe of every corner. Figures from ``signoff sim`` of each bench at
+the corner named, with the core (and in the third attempt the buffer) from
+its extracted layout:
+
+#. cascode77 with 8 common-base units over its 8 input units: nf_77g 6.08,
+   8.86 and 6.55 dB at tt, ss_hot and ff_hot; S21 over 77 to 81 GHz at
+   ss_hot 10.41 dB; vce_input_min at ss_cold 0.329 V; load probe at ss_hot
+   130.7 fF; ip1db_79g at ff_hot below -24 dBm (no figure).
+#. The cascode units stacked over the input units: 6.05, 8.83 and 6.54 dB;
+   10.32 dB; 0.328 V; 134.5 fF; below -24 dBm.
+#. The output buffer drawn, its cascode stacked, the output match tuned
+   again, cascode24 of 4 and 8 units, the reference current at 1.2 mA and
+   C1 five times C2: 5.85, 8.72 and 6.32 dB; 9.88 dB; 0.339 V; 141.0 fF;
+   -22.25 dBm. Its first cut, with only the match tuned again, gave 6.38,
+   9.28 and 6.91 dB and 7.85 dB of S21 at ss_hot.
+
+The budget's verdict is that 7 dB at ss_hot is out of reach under the
+specification's topology: the input device, its cascode, the coils and the
+base feed make 3.28 of the 4.01 of F-1 that 7 dB allows, and the load
+node's own loss, mostly the buffer's input, keeps the load under 74 ohm.
+
 Noise budget: halving the common-base units barely moved the cascode's noise
 ----------------------------------------------------------------------------
 
