@@ -17,8 +17,8 @@ imid mid 0 0.5u
 
 * the buffer with its peaking and match coils, wiring and the mixer input
 xbuf in col rtop match out mid pbias vcc 0 output_buffer
-xlpeak rtop vcc coil l=450p
-xlmatch col match coil l=295p
+xlpeak rtop vcc coil l=240p
+xlmatch col match coil l=290p
 cw_col col 0 3f
 cw_match match 0 3f
 xmix out 0 mixer_load

@@ -383,8 +383,8 @@ drawing:
 
 The core alone (row core_load_cap) reads 59.1, 62.8, 66.1 and 56.0 fF at
 tt, ss_cold, ss_hot and ff_hot against its schematic's 47.2, 50.9, 54.0 and
-44.1 fF, and the buffer alone (row buffer_input_cap) 55.2, 56.9, 55.7 and
-52.6 fF against 40.5, 43.1, 43.3 and 37.4 fF (``signoff run
+44.1 fF, and the buffer alone (row buffer_input_cap) 55.7, 58.1, 57.0 and
+52.7 fF against 39.4, 41.8, 42.6 and 36.6 fF (``signoff run
 signoff/dasl_core.toml``, and the same configuration with no layout for
 the schematic). The load probe of the whole IP in the 77 GHz mode reads
 122.0, 128.4, 141.0 and 117.6 fF with 7.3, 9.2, 13.4 and 6.0 mS at

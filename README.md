@@ -64,7 +64,7 @@ Every figure below comes from the `bash .ci/run` of 2026-12-24 01:50 to 02:01 UT
 | model_gain_77g (model) | ≤ 1 | 0.002 | 0.005 | 0.008 | 0.005 | dB | met |
 | ip1db_79g | ≥ -20 (stretch) | -20.04 | -19.94 | -15.71 | -22.25 | dBm | missed at tt and ff_hot, stretch |
 | core_load_cap (own, core alone) | ≤ 66.95 | 59.1 | 62.8 | 66.1 | 56.0 | fF | met |
-| buffer_input_cap (own, buffer alone) | ≤ 59.0 | 55.2 | 56.9 | 55.7 | 52.6 | fF | met |
+| buffer_input_cap (own, buffer alone) | ≤ 59.0 | 55.7 | 58.1 | 57.0 | 52.7 | fF | met |
 
 The four planted faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, and C1 of the shared load drawn 10.52 um long instead of 20.52 um fails s21_77g at ss_hot. nf_77g stays pending at ss_hot only: the noise budget in `doc/runs.rst` and three recorded attempts (cascode77 with one common-base unit per input unit, the cascode units stacked over the input units, the output buffer drawn with the load centred again) took it from 9.41 to 8.72 dB, and show that the input stage, its cascode and the coils alone leave too little of the 7 dB for the buffer, whose own input loss keeps the load resistance under 74 ohm at ss_hot. The least S21 of the 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz. The signoff run of the whole IP took 490 s of wall time on 8 cores and the whole of `.ci/run` 610 s, which printed 60.1 CPU minutes, within the 90 CPU minutes that CI is held to; the extracted buffer added about 20 CPU minutes to the benches. Spread over two cores that is about 30 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 14.4 to 17.7 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the noise budget and its attempts, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
 
