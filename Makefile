@@ -153,8 +153,8 @@ RUN_NAME ?= the last signoff run in $(SIGNOFF_ROOT)
 
 datasheet-tables:
 	python3 tools/datasheet_table.py \
-	  '$(SIGNOFF_ROOT)/dasl/spec/values.csv=extracted core, other cells schematic' \
-	  '$(SIGNOFF_ROOT)/dasl_core/spec/values.csv=extracted layout of the core alone' \
+	  '$(SIGNOFF_ROOT)/dasl/spec/values.csv=extracted core and buffer, other cells schematic' \
+	  '$(SIGNOFF_ROOT)/dasl_core/spec/values.csv=extracted layout of the drawn cells alone' \
 	  --config signoff/dasl.toml --config signoff/dasl_core.toml --pending signoff/pending \
 	  --run '$(RUN_NAME)' > build/datasheet_results.rst
 	python3 tools/datasheet_table.py --model $(SIGNOFF_ROOT)/dasl --run '$(RUN_NAME)' > build/datasheet_model.rst

@@ -8,9 +8,9 @@ automotive FMCW radar on IHP SG13G2. It amplifies 24.00 to 24.25 GHz from
 125 C and needs 10 uA of bias current at ``ibias``. Nothing is trimmed.
 
 Every figure on this page comes from the ``bash .ci/run`` of 2026-12-24
-01:50 to 02:01 UTC on a clean clone of commit "Schematic and netlist
-comments follow the retuned match, the four-unit 24 GHz path and the raised
-reference", with an empty HOME, unless it names another run. The drawn
+02:15 to 02:25 UTC on a clean clone of commit "Buffer input bench loads the
+buffer with the retuned coils; its row's reason follows", with an empty
+HOME, unless it names another run. The drawn
 cells (cascode24, cascode77, bias_switch and output_buffer) are simulated
 there from their extracted layout, with capacitance only, and every other
 cell from its schematic (xschem netlists, estimated wire loads, lumped coils

@@ -13,15 +13,20 @@ Noise work and the drawn buffer
 -------------------------------
 
 The figures of this part come from ``bash .ci/run`` with CI=true on a clean
-clone of commit "Schematic and netlist comments follow the retuned match,
-the four-unit 24 GHz path and the raised reference" (2026-12-24, 01:50 to
-02:01 UTC), with an empty HOME, on 8 cores. The 231 tests and the model's
-testbench passed, ``signoff run signoff/dasl_core.toml`` (now four drawn
-cells) ended in SIGNOFF PASS (15 s) and ``signoff run signoff/dasl.toml``
-in SIGNOFF OPEN (490 s) with only nf_77g open, which is pending, and the
-three planted circuit faults caught. The run exited 0 after 610 s of wall
-time and printed 60.1 CPU minutes. Every bench now simulates the output
-buffer from its extracted layout as well as the core.
+clone of commit "Buffer input bench loads the buffer with the retuned
+coils; its row's reason follows" (2026-12-24, 02:15 to 02:25 UTC), with an
+empty HOME, on 8 cores. The 231 tests and the model's testbench passed,
+``signoff run signoff/dasl_core.toml`` (now four drawn cells) ended in
+SIGNOFF PASS (16 s) and ``signoff run signoff/dasl.toml`` in SIGNOFF OPEN
+(478 s) with only nf_77g open, which is pending, and the three planted
+circuit faults caught. The run exited 0 after 591 s of wall time and
+printed 58.7 CPU minutes. Every bench now simulates the output buffer from
+its extracted layout as well as the core. An earlier clean-clone run of
+commit "Schematic and netlist comments follow the retuned match, the
+four-unit 24 GHz path and the raised reference" (01:50 to 02:01 UTC, 610 s,
+60.1 CPU minutes) gave the same values.csv except buffer_input_cap, whose
+bench then still had the buffer's old coils; the README's commands below
+ran in its clone.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +97,9 @@ drawn cells, which are Metal1 0.24 um wide and carry up to a few mA, against
 the kit's electromigration rule, which sits in its process specification (a
 PDF that was not read here).
 
-The benches took 3408 CPU s (56.8 minutes) against 2106 s in the run of
-the next part. The yield bench rose from 372 to 636 s, large from 377 to
-647 s, model from 350 to 501 s and idle from 203 to 340 s: the extracted
+The benches took 3334 CPU s (55.6 minutes) against 2106 s in the run of
+the next part. The yield bench rose from 372 to 629 s, large from 377 to
+631 s, model from 350 to 478 s and idle from 203 to 327 s: the extracted
 buffer adds 57 MOS fingers (its mirror of 33 fingers of 40 um and the rest
 of its reference circuit) and 20 npn13G2 to every transient. That leaves
 about 30 CPU minutes of the 90 for the mixer's benches, whose budget is 20.
@@ -396,8 +401,8 @@ R_load 1.08 kohm, with the 77 GHz peak at 83.5, 81.4, 79.5 and 85.7 GHz.
 The README's commands after the noise work
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each command of the README's tables ran once in the CI run's clean clone
-after it (2026-12-24, 02:01 to 02:18 UTC), with an empty HOME and only PATH
+Each command of the README's tables ran once in the earlier CI run's clean
+clone after it (2026-12-24, 02:01 to 02:18 UTC), with an empty HOME and only PATH
 and PDK_ROOT in the environment, ``make p1db-sweep`` with
 ``P1DB_JOBS=4`` and beside ``make -j4 results``. CPU is user and system time
 of the command and everything it waited for.
@@ -438,8 +443,9 @@ of the command and everything it waited for.
      - 32
      - 31
      - nf_77g 8.72 dB and NFmin 8.64 dB at ss_hot; the breakdown of that
-       commit counted the extracted buffer's devices as bias, which the
-       next commit mends (the shares above are from the mended tool)
+       commit counted the extracted buffer's devices as bias. Run again in
+       the clone of the run above, with the tool that groups them (exit 0,
+       35 s), it gives the shares of the final attempt
    * - ``make layout-png``
      - 0
      - 0.4
