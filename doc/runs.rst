@@ -465,9 +465,10 @@ of the command and everything it waited for.
      - every check of the testbench passed
    * - ``bash .ci/run``
      - 0
-     - 610
-     - 3605
-     - the run above
+     - 591
+     - 3521
+     - the run above, in a clone of its own (the earlier run: 610 s,
+       3605 s)
    * - ``make datasheet-tables``
      - 0
      - 0.5
