@@ -416,7 +416,7 @@ proc bias_switch {} {
 # like the bias switch's. Local origin of the top part: centre of the
 # common-emitter row. The coils (peaking, match) are outside.
 proc output_buffer {} {
-    global rows buffer_mos PX made out_dir tl tr span org
+    global rows buffer_mos made out_dir tl tr span org
     lassign $rows(output_buffer) nout ncas nref
     if {$ncas != $nout} { error "output_buffer: $ncas common-base units do not stack on $nout units" }
     array unset made
@@ -431,18 +431,14 @@ proc output_buffer {} {
     set nl [expr {$nout/2}]
     set YIN -4.4; set YG -5.8
     set Yc 6.21; set YJ 3.3                        ;# common-base row, mid join
-    lassign [unit_row $nout $nref] xs xo xr
+    lassign [unit_row $nout $nref] xs xo xr xgap
     set x0 [lindex $xs 0]; set x1 [lindex $xs end]
     set xa [lindex $xo 0]; set xb [lindex $xo end]
     set xl [lindex $xo [expr {$nl-1}]]; set xr1 [lindex $xo $nl]
     set ra [lindex $xr 0]; set rb [lindex $xr end]
     # common-base row, one unit over each common-emitter unit on the shared ring
-    set prevx {}
-    foreach x $xo {
-        place npn13G2 $x $Yc
-        if {$prevx ne {} && abs($x-$prevx-$PX) < 0.01} { subtap [expr {$x-3.35}] [expr {$Yc+0.025}] }
-        set prevx $x
-    }
+    foreach x $xo { place npn13G2 $x $Yc }
+    foreach x $xgap { subtap $x [expr {$Yc+0.025}] }
 
     pair_links $xo $Yc $YJ
     rect m3 [expr {$xa-0.6}] -0.6 [expr {$xb+0.6}] 0.6                           ;# emitter strap
