@@ -33,7 +33,7 @@ if $?dasl_second_pass
   setplot previous
   let first_supply_ma = $dasl_first_supply * 1e3
   let second_supply_ma = abs(i(vsupply)) * 1e3
-  let headroom = v(vcc) - v(xdut.pbias)
+  let headroom = v(vcc) - v(pbias)
   let leg_ua = abs(@n.xdut.xbias.xmr.nsg13_hv_nmos[ids]) * 1e6
   let core_ua = abs(@n.xdut.xbias.xmp2.nsg13_hv_pmos[ids]) * 1e6
   echo "first_pass_supply_ma = $&first_supply_ma"

@@ -16,4 +16,4 @@ cref supply ibias 0.5p
 rband band_drive band_sel 1k
 rpd pd_drive pd 1k
 
-xdut rfin24 rfin77 rfout vcc 0 ibias band_sel pd dasl
+xdut rfin24 rfin77 rfout vcc 0 ibias band_sel pd pbias dasl

@@ -32,7 +32,7 @@ vrf24a rf24a 0 dc 0 ac 0
 rin24a rf24a rfin24a 50
 rin77a rfin77a 0 50
 xmix24 rfouta 0 mixer_load
-xdut24 rfin24a rfin77a rfouta vcc24 0 ibias24 band24 pd24 load24 dasl_unloaded
+xdut24 rfin24a rfin77a rfouta vcc24 0 ibias24 band24 pd24 pbias24 load24 dasl_unloaded
 lchoke24 load24 vcc24 1u
 iprobe24 0 load24 dc 0 ac 1
 
@@ -50,7 +50,7 @@ rin24b rfin24b 0 50
 vrf77b rf77b 0 dc 0 ac 0
 rin77b rf77b rfin77b 50
 xmix77 rfoutb 0 mixer_load
-xdut77 rfin24b rfin77b rfoutb vcc77 0 ibias77 band77 pd77 load77 dasl_unloaded
+xdut77 rfin24b rfin77b rfoutb vcc77 0 ibias77 band77 pd77 pbias77 load77 dasl_unloaded
 lchoke77 load77 vcc77 1u
 iprobe77 0 load77 dc 0 ac 1
 
@@ -94,10 +94,10 @@ if $?dasl_second_pass
   if abs(second77 - $dasl_first77) > 0.01 * $dasl_first77
     echo "Error: supply current of the 77 GHz copy differs from the transient's by more than 1 percent"
   end
-  if v(vcc24) - v(xdut24.pbias) < 0.3
+  if v(vcc24) - v(pbias24) < 0.3
     echo "Error: PTAT core of the 24 GHz copy not running at the operating point"
   end
-  if v(vcc77) - v(xdut77.pbias) < 0.3
+  if v(vcc77) - v(pbias77) < 0.3
     echo "Error: PTAT core of the 77 GHz copy not running at the operating point"
   end
   setplot next

@@ -51,7 +51,7 @@ if $?dasl_stage
     save all @l.xdut.xle77.lcoil[i] @l.xdut.xle24.lcoil[i]
     tran 100n 2.5u 0 2n
     let second_supply = abs(i(vsupply)[0])
-    let headroom = v(vcc)[0] - v(xdut.pbias)[0]
+    let headroom = v(vcc)[0] - v(pbias)[0]
   else
     * S21 at 100 MHz steps over the band, of which the model bench fits
     * every fifth and compares all. keepopinfo keeps the run's operating
@@ -63,7 +63,7 @@ if $?dasl_stage
     sp lin 41 77e9 81e9
     setplot previous
     let second_supply = abs(i(vsupply))
-    let headroom = v(vcc) - v(xdut.pbias)
+    let headroom = v(vcc) - v(pbias)
   end
   let first_supply_ma = $dasl_first_supply * 1e3
   let second_supply_ma = second_supply * 1e3

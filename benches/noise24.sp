@@ -25,7 +25,7 @@ if $?dasl_second_pass
   if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma
     echo "Error: supply current of the second pass differs from the transient's by more than 1 percent"
   end
-  if v(vcc) - v(xdut.pbias) < 0.3
+  if v(vcc) - v(pbias) < 0.3
     echo "Error: PTAT core not running at the operating point"
   end
   setplot next

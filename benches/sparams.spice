@@ -33,7 +33,7 @@ if $?dasl_second_pass
   let second_supply_ma = abs(i(vsupply)) * 1e3
   echo "first_pass_supply_ma = $&first_supply_ma"
   echo "second_pass_supply_ma = $&second_supply_ma"
-  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(xdut.pbias) < 0.3
+  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(pbias) < 0.3
     echo "Error: operating point of the wide sweep is not the transient's"
   end
   setplot next
@@ -44,7 +44,7 @@ if $?dasl_second_pass
   setplot previous
   let first_supply_ma = $dasl_first_supply * 1e3
   let second_supply_ma = abs(i(vsupply)) * 1e3
-  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(xdut.pbias) < 0.3
+  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(pbias) < 0.3
     echo "Error: operating point of the 20 to 30 GHz sweep is not the transient's"
   end
   setplot next
@@ -54,7 +54,7 @@ if $?dasl_second_pass
   setplot previous
   let first_supply_ma = $dasl_first_supply * 1e3
   let second_supply_ma = abs(i(vsupply)) * 1e3
-  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(xdut.pbias) < 0.3
+  if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma | v(vcc) - v(pbias) < 0.3
     echo "Error: operating point of the 77 to 110 GHz sweep is not the transient's"
   end
   setplot next

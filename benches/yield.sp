@@ -32,7 +32,7 @@ if $?dasl_second_pass
   if abs(second_supply_ma - first_supply_ma) > 0.01 * first_supply_ma
     echo "Error: supply current of the second pass differs from the transient's by more than 1 percent"
   end
-  if v(vcc) - v(xdut.pbias) < 0.3 | v(xdut.en24) < 0.5 * v(vcc)
+  if v(vcc) - v(pbias) < 0.3 | v(xdut.en24) < 0.5 * v(vcc)
     echo "Error: 24 GHz mode not established at the operating point"
   end
   setplot next
@@ -43,7 +43,7 @@ if $?dasl_second_pass
   option keepopinfo
   sp lin 17 77e9 81e9
   setplot previous
-  if v(vcc) - v(xdut.pbias) < 0.3 | v(xdut.en77) < 0.5 * v(vcc)
+  if v(vcc) - v(pbias) < 0.3 | v(xdut.en77) < 0.5 * v(vcc)
     echo "Error: 77 GHz mode not established at the operating point"
   end
   setplot next

@@ -7,7 +7,7 @@
 .include ../build/netlist/dual_band_load.spice
 .include ../build/netlist/output_buffer.spice
 
-.subckt dasl rfin24 rfin77 rfout vcc gnd ibias band_sel pd
+.subckt dasl rfin24 rfin77 rfout vcc gnd ibias band_sel pd pbias
 
 * 24 GHz input: pad, DC block, gate and emitter coils
 cpad24 rfin24 gnd 20f
