@@ -8,12 +8,10 @@
 .subckt mixer in lo_p lo_n ifout pbias vcc gnd
 
 * Dual-band input network with its coils from tools/mixer_input_design.py:
-* the 2 f_LO trap at the LNA side, the series arm, the DC return of the
-* switches' side
-xinput in rf gnd trap mid mixer_input
-xltrap in trap coil l=212.69p
-xlseries mid rf coil l=35.30p
-xlreturn rf gnd coil l=239.90p
+* the 2 f_LO trap and the DC return at the switches' side
+xinput in rf gnd trap mixer_input
+xltrap rf trap coil l=208.44p
+xlreturn rf gnd coil l=184.59p
 
 * Tandem switches, hold node, IF amplifier
 xswitch rf hold lo_p lo_n pbias vcc gnd tandem_switch

@@ -13,7 +13,7 @@ sys.path.insert(0, str(TOOLS))
 
 import mixer_input_design as design  # noqa: E402
 
-DEFAULT = [(24.1e9, (96.0, 72e-15)), (79e9, (66.0, 45e-15))]
+DEFAULT = [(24.1e9, (231.0, 57.8e-15)), (79e9, (76.3, 28.8e-15))]
 SECOND_PAIR = ((120.0, 60e-15), (80.0, 35e-15))
 
 
@@ -38,7 +38,7 @@ def reflection(v, load, f):
     y_trap = 1 / (1j * w * v["lt"] + 1 / (1j * w * v["ct"]))
     z_series = 1j * w * v["ls"] + 1 / (1j * w * v["cs"])
     y_out = 1 / r + 1j * w * c + 1 / (1j * w * v["lout"])
-    chain = np.array([[1, 0], [y_trap, 1]]) @ np.array([[1, z_series], [0, 1]]) @ np.array([[1, 0], [y_out, 1]])
+    chain = np.array([[1, z_series], [0, 1]]) @ np.array([[1, 0], [y_trap + y_out, 1]])
     z_in = chain[0, 0] / chain[1, 0]
     return abs((z_in - 50) / (z_in + 50))
 
@@ -81,7 +81,7 @@ def test_cell_and_bench_carry_the_default_design():
         assert float(drawn.group(2)) * 1e6 == pytest.approx(found[side], abs=0.01)
     bench = (ROOT / "benches" / "blocks" / "mixer_input_tb.sp").read_text()
     params = dict(re.findall(r"(\w+)=([0-9.]+)p", re.search(r"^\.param lt=.*$", bench, re.M).group(0)))
-    for name, key in (("lt", "Lt"), ("ls", "Ls"), ("lout", "Lout")):
+    for name, key in (("lt", "Lt"), ("lout", "Lout")):
         assert float(params[name]) * 1e-12 == pytest.approx(found[key], rel=1e-3)
 
 

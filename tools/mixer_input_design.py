@@ -25,21 +25,24 @@ class DesignError(Exception):
 #
 # The ladder, from the LNA side:
 #
-#   in --+-- Cs -- mid -- Ls --+-- out
-#        |                     |
-#        Lt                  Lout     switches (R || C of the band)
-#        |                     |
-#      trap -- Ct -- gnd      gnd
+#   in -- Cs -- mid -- Ls --+-----------+------ out
+#                           |           |
+#                          Lt          Lout     switches (R || C of the band)
+#                           |           |
+#                   trap -- Ct -- gnd  gnd
 #
-# Lt and Ct resonate at the trap centre and short `in` there. Below the trap
-# the branch is a shunt capacitance, above it a shunt inductance. Cs and Ls
-# are the series arm, Lout holds `out` at 0 V and tunes the switches' C.
+# Lt and Ct resonate at the trap centre and short `out`, where the switches
+# make the 2 f_LO current, to ground there. Below the trap the branch is a
+# shunt capacitance, above it a shunt inductance, so with Lout it sets the
+# switches' susceptance in each band. Cs (also the DC block) and Ls are the
+# series arm, and Lout holds `out` at 0 V. Ls is left out (0) where the two
+# bands ask for a falling series reactance.
 
 def coil_impedance(inductance, freqs, q=None, f_a=24e9, f_b=81e9):
     """Coil of spice/coil.spice: L in series with rs, all across rp, Q = q at f_a and f_b."""
     w = TWO_PI * np.asarray(freqs, dtype=float)
     z = 1j * w * inductance
-    if q is None:
+    if q is None or inductance == 0:
         return z
     w_a, w_b = TWO_PI * f_a, TWO_PI * f_b
     r_series = inductance * w_a * w_b / (q * (w_a + w_b))
@@ -58,21 +61,25 @@ def load_admittance(load, freqs):
 
 
 def branches(v, freqs, q=None):
-    """Impedances of the trap, the series arm and the return coil with the switches."""
+    """Impedances of the trap branch and the series arm."""
     w = TWO_PI * np.asarray(freqs, dtype=float)
     z_trap = coil_impedance(v["lt"], freqs, q) + 1.0 / (1j * w * v["ct"])
     z_series = coil_impedance(v["ls"], freqs, q) + 1.0 / (1j * w * v["cs"])
     return z_trap, z_series
 
 
-def out_impedance(v, load, freqs, q=None):
-    return 1.0 / (load_admittance(load, freqs) + 1.0 / coil_impedance(v["lout"], freqs, q))
+def out_impedance(v, load, freqs, q=None, trap=True):
+    np.seterr(divide="ignore", invalid="ignore")
+    z_trap, _ = branches(v, freqs, q)
+    admittance = load_admittance(load, freqs) + 1.0 / coil_impedance(v["lout"], freqs, q)
+    if trap:
+        admittance = admittance + 1.0 / z_trap
+    return 1.0 / admittance
 
 
 def input_impedance(v, load, freqs, q=None, trap=True):
-    z_trap, z_series = branches(v, freqs, q)
-    z_arm = z_series + out_impedance(v, load, freqs, q)
-    return z_trap * z_arm / (z_trap + z_arm) if trap else z_arm
+    _, z_series = branches(v, freqs, q)
+    return z_series + out_impedance(v, load, freqs, q, trap)
 
 
 def reflection_db(v, load, freqs, q=None):
@@ -83,101 +90,94 @@ def reflection_db(v, load, freqs, q=None):
 def insertion_loss_db(v, load, freqs, q=None):
     """Available power of a 1 V source in Z0 over the power into the switches' R."""
     z_in = input_impedance(v, load, freqs, q)
-    _, z_series = branches(v, freqs, q)
     z_out = out_impedance(v, load, freqs, q)
-    v_out = z_in / (Z0 + z_in) * z_out / (z_series + z_out)
+    v_out = z_in / (Z0 + z_in) * z_out / z_in
     delivered = np.abs(v_out) ** 2 / (2 * load[0])
     return 10 * np.log10((1.0 / (8 * Z0)) / delivered)
 
 
 def transfer_db(v, load, freqs, q=None, trap=True):
     """|V(in)| for 1 mA into `out` with Z0 at `in`, in dB relative to 1 V."""
-    z_trap, z_series = branches(v, freqs, q)
-    z_in_side = Z0 * z_trap / (Z0 + z_trap) if trap else Z0 + 0j
-    z_out = out_impedance(v, load, freqs, q)
-    # 1 mA into the parallel of z_out and the series arm with the `in` side
-    v_out = 1e-3 * z_out * (z_series + z_in_side) / (z_out + z_series + z_in_side)
-    v_in = v_out * z_in_side / (z_series + z_in_side)
+    _, z_series = branches(v, freqs, q)
+    z_out = out_impedance(v, load, freqs, q, trap)
+    z_back = z_series + Z0
+    v_out = 1e-3 * z_out * z_back / (z_out + z_back)
+    v_in = v_out * Z0 / z_back
     return 20 * np.log10(np.maximum(np.abs(v_in), 1e-15))
 
 
 # ---------------------------------------------------------------------------
 # Two-frequency solution
 #
-# For a trial Lout, the switches and Lout give R_o + jX_o at each band
-# centre. Matching needs R_o < Z0 and a total series reactance
-# X = +-sqrt(R_o (Z0 - R_o)), which leaves the susceptance X/(Z0 R_o) at `in`
-# for the trap to cancel. The trap branch is capacitive below its centre and
-# inductive above, which fixes the sign of X in each band, and each band then
-# asks for its own Lt. Lout is searched until both ask for the same Lt; Ls
-# and Cs follow from the series reactance that is left at the two centres.
+# Seen through the series arm, the switches with the two shunt branches must
+# be Z0 + jX at each band centre, so their conductance G asks for a total
+# susceptance B = +-sqrt(G/Z0 - G^2) there (the switches' R above Z0). The
+# trap's susceptance is -1/(Lt (w - w_t^2/w)) and the return coil's -1/(w Lout),
+# both linear in 1/Lt and 1/Lout, so each choice of signs gives one pair.
+# The series arm then cancels X at both centres with Ls and Cs, or with Cs
+# alone, at its best, where the two centres ask for a falling reactance.
 
-def match_parts(lout, loads, f_trap):
-    parts = []
-    for f, load in loads:
+def shunt_pair(loads, f_trap, signs):
+    rows, targets = [], []
+    for (f, (r, c)), sign in zip(loads, signs):
         w = TWO_PI * f
-        z_out = 1.0 / (load_admittance(load, f) + 1.0 / (1j * w * lout))
-        r_out = z_out.real
-        if r_out >= Z0:
-            return None
+        g = 1.0 / r
+        if g * Z0 >= 1:
+            raise DesignError("the switches' R of %.1f ohm at %.2f GHz is not above %.0f ohm" % (r, f / 1e9, Z0))
         slope = w - (TWO_PI * f_trap) ** 2 / w
-        x_total = -math.copysign(math.sqrt(r_out * (Z0 - r_out)), slope)
-        lt = -Z0 * r_out / (x_total * slope)
-        parts.append({"f": f, "r_out": r_out, "x_out": z_out.imag, "x_series": x_total - z_out.imag, "lt": lt})
-    return parts
+        rows.append([-1.0 / slope, -1.0 / w])
+        targets.append(sign * math.sqrt(g / Z0 - g * g) - w * c)
+    inverse_lt, inverse_lout = np.linalg.solve(rows, targets)
+    if inverse_lt <= 0 or inverse_lout <= 0:
+        return None
+    return 1.0 / inverse_lt, 1.0 / inverse_lout
 
 
-def series_arm(parts):
-    (f1, x1), (f2, x2) = ((p["f"], p["x_series"]) for p in parts)
-    w1, w2 = TWO_PI * f1, TWO_PI * f2
+def series_arm(v, loads, q):
+    """Ls and Cs that cancel the reactance left at both centres, or Cs alone."""
+    needed = []
+    for f, load in loads:
+        z_out = out_impedance(dict(v, ls=0.0, cs=1.0), load, f)
+        needed.append((TWO_PI * f, -float(np.imag(z_out))))
+    (w1, x1), (w2, x2) = needed
     ls, inverse_cs = np.linalg.solve([[w1, -1.0 / w1], [w2, -1.0 / w2]], [x1, x2])
-    return float(ls), float(inverse_cs)
+    if ls >= 0 and inverse_cs > 0:
+        return float(ls), 1.0 / float(inverse_cs)
+    if x1 >= 0 or x2 >= 0:
+        return None
+    best = None
+    for cs in np.geomspace(-1.0 / (w1 * x1), -1.0 / (w2 * x2), 400):
+        trial = dict(v, ls=0.0, cs=float(cs))
+        worst = max(float(reflection_db(trial, load, f, q)) for f, load in loads)
+        if best is None or worst < best[0]:
+            best = (worst, float(cs))
+    return 0.0, best[1]
 
 
-def solve(loads, f_trap, q, l_range=(5e-12, 20e-9), points=4000):
+def solve(loads, f_trap, q):
     """Every realisable ladder for the two (frequency, (R, C)) loads, best first."""
     loads = sorted(loads)
     if not loads[0][0] < f_trap < loads[1][0]:
         raise DesignError("the trap at %.2f GHz must sit between the bands' centres (%.2f and %.2f GHz)"
                           % (f_trap / 1e9, loads[0][0] / 1e9, loads[1][0] / 1e9))
-
-    def mismatch(lout):
-        parts = match_parts(lout, loads, f_trap)
-        return None if parts is None else math.log(parts[0]["lt"] / parts[1]["lt"])
-
-    roots = []
-    previous = None
-    for lout in np.geomspace(*l_range, points):
-        value = mismatch(lout)
-        if value is not None and previous is not None and (value > 0) != (previous[1] > 0):
-            low, high, sign = previous[0], lout, previous[1] > 0
-            for _ in range(100):
-                middle = math.sqrt(low * high)
-                if (mismatch(middle) > 0) == sign:
-                    low = middle
-                else:
-                    high = middle
-            roots.append(math.sqrt(low * high))
-        previous = None if value is None else (lout, value)
-
     found = []
-    refused = []
-    for lout in roots:
-        parts = match_parts(lout, loads, f_trap)
-        ls, inverse_cs = series_arm(parts)
-        if ls <= 0 or inverse_cs <= 0:
-            refused.append("Lout %.1f pH needs Ls %.1f pH and 1/Cs %.3g 1/F" % (lout * 1e12, ls * 1e12, inverse_cs))
+    for signs in ((1, 1), (1, -1), (-1, 1), (-1, -1)):
+        pair = shunt_pair(loads, f_trap, signs)
+        if pair is None:
             continue
-        lt = parts[0]["lt"]
-        v = {"lt": lt, "ct": 1.0 / ((TWO_PI * f_trap) ** 2 * lt), "ls": ls, "cs": 1.0 / inverse_cs,
-             "lout": lout, "parts": parts}
+        lt, lout = pair
+        v = {"lt": lt, "ct": 1.0 / ((TWO_PI * f_trap) ** 2 * lt), "lout": lout}
+        arm = series_arm(v, loads, q)
+        if arm is None:
+            continue
+        v["ls"], v["cs"] = arm
+        v["parts"] = [{"f": f, "r_out": float(np.real(out_impedance(v, load, f))),
+                       "x_series": float(np.imag(branches(v, f)[1]))} for f, load in loads]
         v["worst_lossy_db"] = max(float(np.max(reflection_db(v, load, np.linspace(*BANDS[band], 21), q)))
                                   for band, (_, load) in zip(("low", "high"), loads))
         found.append(v)
     if not found:
-        reason = "; ".join(refused) if refused else "no Lout from %.0f pH to %.0f nH gives one trap coil for both bands" \
-            % (l_range[0] * 1e12, l_range[1] * 1e9)
-        raise DesignError("no realisable ladder for these loads: %s" % reason)
+        raise DesignError("no realisable ladder for these loads: every choice of signs needs a negative coil or capacitor")
     found.sort(key=lambda v: v["worst_lossy_db"])
     return found
 
@@ -212,8 +212,10 @@ def cmim_value(side):
 
 
 def coil_lines(v):
-    return [("xltrap", "in", "trap", v["lt"]), ("xlseries", "mid", "out", v["ls"]),
-            ("xlreturn", "out", "gnd", v["lout"])]
+    lines = [("xltrap", "out", "trap", v["lt"]), ("xlreturn", "out", "gnd", v["lout"])]
+    if v["ls"] > 0:
+        lines.insert(0, ("xlseries", "mid", "out", v["ls"]))
+    return lines
 
 
 def figures(v, loads, f_trap, trap_band, q):
@@ -273,13 +275,13 @@ def positive_float(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--r-low", type=positive_float, default=96.0,
+    parser.add_argument("--r-low", type=positive_float, default=231.0,
                         help="switches' parallel R at the low band centre (ohm)")
-    parser.add_argument("--c-low", type=positive_float, default=72e-15,
+    parser.add_argument("--c-low", type=positive_float, default=57.8e-15,
                         help="switches' parallel C at the low band centre (F)")
-    parser.add_argument("--r-high", type=positive_float, default=66.0,
+    parser.add_argument("--r-high", type=positive_float, default=76.3,
                         help="switches' parallel R at the high band centre (ohm)")
-    parser.add_argument("--c-high", type=positive_float, default=45e-15,
+    parser.add_argument("--c-high", type=positive_float, default=28.8e-15,
                         help="switches' parallel C at the high band centre (F)")
     parser.add_argument("--f-low", type=positive_float, default=24.1e9)
     parser.add_argument("--f-high", type=positive_float, default=79e9)

@@ -7,19 +7,19 @@
 .include ../../build/netlist/mixer_input.spice
 .include ../../spice/coil.spice
 
-* switches' sampled input at the LO's DC bias, parallel R and C of each band
-.param r24=96 c24=72f r79=66 c79=45f
+* switches' sampled input from the tandem switch's transient, parallel R and C
+* of each band, with 2 fF of wiring
+.param r24=231 c24=57.8f r79=76.3 c79=28.8f
 .csparam r24={r24} r79={r79}
 
 * coils of the SPICE level
-.param lt=212.69p ls=35.30p lout=239.90p
+.param lt=208.44p lout=184.59p
 
 * 24 GHz match: 1 V source in 50 ohm, 24 GHz stand-in
 va24 src24 0 dc 0 ac 1
 rs24 src24 in24 50
-xm24 in24 out24 0 trap24 mid24 mixer_input
-xlt24 in24 trap24 coil l={lt}
-xls24 mid24 out24 coil l={ls}
+xm24 in24 out24 0 trap24 mixer_input
+xlt24 out24 trap24 coil l={lt}
 xlo24 out24 0 coil l={lout}
 rsw24 out24 0 {r24}
 csw24 out24 0 {c24}
@@ -27,18 +27,16 @@ csw24 out24 0 {c24}
 * 77 to 81 GHz match, 79 GHz stand-in
 va79 src79 0 dc 0 ac 1
 rs79 src79 in79 50
-xm79 in79 out79 0 trap79 mid79 mixer_input
-xlt79 in79 trap79 coil l={lt}
-xls79 mid79 out79 coil l={ls}
+xm79 in79 out79 0 trap79 mixer_input
+xlt79 out79 trap79 coil l={lt}
 xlo79 out79 0 coil l={lout}
 rsw79 out79 0 {r79}
 csw79 out79 0 {c79}
 
 * 1 mA into out with 50 ohm at in, with the trap
 rl_t in_t 0 50
-xm_t in_t out_t 0 trap_t mid_t mixer_input
-xlt_t in_t trap_t coil l={lt}
-xls_t mid_t out_t coil l={ls}
+xm_t in_t out_t 0 trap_t mixer_input
+xlt_t out_t trap_t coil l={lt}
 xlo_t out_t 0 coil l={lout}
 rsw_t out_t 0 {r79}
 csw_t out_t 0 {c79}
@@ -46,8 +44,7 @@ ii_t 0 out_t dc 0 ac 1m
 
 * the same without the trap: Lt left out and Ct shorted
 rl_n in_n 0 50
-xm_n in_n out_n 0 0 mid_n mixer_input
-xls_n mid_n out_n coil l={ls}
+xm_n in_n out_n 0 0 mixer_input
 xlo_n out_n 0 coil l={lout}
 rsw_n out_n 0 {r79}
 csw_n out_n 0 {c79}
@@ -102,9 +99,8 @@ echo "transfer_78g_notrap_db = $&notrap_78_db"
 echo "notch_ghz = $&notch_ghz"
 .endc
 
-* Coils that the SPICE level places beside xNAME in out gnd trap mid mixer_input,
+* Coils that the SPICE level places beside xNAME in out gnd trap mixer_input,
 * from tools/mixer_input_design.py:
-*   xltrap in trap coil l=212.69p
-*   xlseries mid out coil l=35.30p
-*   xlreturn out gnd coil l=239.90p
+*   xltrap out trap coil l=208.44p
+*   xlreturn out gnd coil l=184.59p
 .end
