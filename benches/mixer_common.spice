@@ -1,24 +1,7 @@
 * Mixer bench fixture: the mixer alone from a 50 ohm source, biased by the
 * IP's own decode and PTAT cell, its supply current read by vmixer
 
-.include ../spice/dasl_rx.spice
-
-* Bond wire from the supply source
-lbond supply bond 0.5n
-rbond bond vcc 0.2
-
-* Bench bias current and control pins, as for the whole IP
-iref supply ibias 10u
-rref supply ibias 1meg
-cref supply ibias 0.5p
-rband band_drive band_sel 1k
-rpd pd_drive pd 1k
-
-* Decode and PTAT cell of the IP; the keep-alive sinks, which hold the
-* cascodes' middle nodes in the IP, draw their 0.5 uA from vcc here
-xdecode band_sel pd en24 en24_b en77 en77_b run run_b vcc 0 band_decode
-xbias ibias run run_b pbias vcc vcc vcc vcc 0 ptat_bias
-cw_pbias pbias 0 30f
+.include mixer_bias.spice
 
 * The mixer as in dasl_rx, with its pads and input line
 vmixer vcc vcc_mixer 0
@@ -30,7 +13,3 @@ cpad_if ifout 0 20f
 
 * RF port current into the mixer
 vport port min 0
-
-* LO balance: the LO's negative side against its positive side, which the
-* imbalanced-LO case sets after this
-.param lo_imbalance_db=0 lo_skew_deg=0

@@ -5,13 +5,17 @@
 .include ../build/netlist/tandem_switch.spice
 .include ../build/netlist/if_amplifier.spice
 
-.subckt mixer in lo_p lo_n ifout pbias vcc gnd
-
 * Dual-band input network with its coils from tools/mixer_input_design.py:
 * the 2 f_LO trap and the DC return at the switches' side
+.subckt mixer_network in rf gnd
 xinput in rf gnd trap mixer_input
 xltrap rf trap coil l=208.44p
 xlreturn rf gnd coil l=184.59p
+.ends mixer_network
+
+.subckt mixer in lo_p lo_n ifout pbias vcc gnd
+
+xnetwork in rf gnd mixer_network
 
 * Tandem switches, hold node, IF amplifier
 xswitch rf hold lo_p lo_n pbias vcc gnd tandem_switch

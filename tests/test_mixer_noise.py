@@ -85,3 +85,20 @@ def test_bad_inputs_fail(tmp_path, capsys):
     assert mn.main([str(off), "--f-lo", "19.5e9", "--c-hold", "1e-13", "--r-source", "20"]) == 1
     assert mn.main([str(tmp_path / "none.txt"), "--f-lo", "19.5e9", "--c-hold", "1e-13", "--r-source", "20"]) == 1
     assert "Error" in capsys.readouterr().err
+
+
+def test_measured_conversion_raises_the_upper_figure():
+    time, g = windows(3e-12, 0.05)
+    plain = mn.estimate(time, g, F_LO, 200e-15, 20.0, 300.0)
+    model = mn.estimate(time, g, F_LO, 200e-15, 20.0, 300.0, measured_db=0.0)["conversion_ideal_source_model_db"]
+    slower = mn.estimate(time, g, F_LO, 200e-15, 20.0, 300.0, measured_db=model - 4.0)
+    assert slower["conversion_shortfall_db"] == pytest.approx(4.0, abs=1e-9)
+    assert slower["nf_dsb_upper_db"] == pytest.approx(plain["nf_dsb_db"] + 4.0, abs=1e-9)
+
+
+def test_load_conductance_lowers_the_hold_resistance():
+    time, g = windows(3e-12, 0.05)
+    free = mn.estimate(time, g, F_LO, 200e-15, 20.0, 300.0)
+    loaded = mn.estimate(time, g, F_LO, 200e-15, 20.0, 300.0, g_load=1e-3)
+    assert loaded["hold_resistance_ohm"] == pytest.approx(1 / (1 / free["hold_resistance_ohm"] + 1e-3), rel=0.05)
+    assert loaded["conversion_emf_db"] < free["conversion_emf_db"]

@@ -92,22 +92,32 @@ def impulse_weights(time, total, c_hold):
     return (within + to_end * rest[-1] / (1 - a)) / c_hold, a
 
 
-def estimate(time, conductance, f_lo, c_hold, r_source, t_switch, e_noise=0.0, i_noise=0.0):
+def conversion_of(time, weights, total, f_lo):
+    """IF amplitude at the hold node per volt of the RF at 4 f_LO, at its best phase."""
+    omega = 2 * math.pi * 4 * f_lo
+    return abs(integrate(time, weights * total * np.exp(1j * omega * time))) * f_lo
+
+
+def estimate(time, conductance, f_lo, c_hold, r_source, t_switch, e_noise=0.0, i_noise=0.0,
+             g_load=0.0, measured_db=None):
     """Noise figure and its parts. Every density here is one-sided at an IF
-    far below the LO, and a period average of H gives the DC response."""
-    if min(f_lo, c_hold) <= 0 or r_source <= 0 or t_switch <= 0:
-        raise NoiseError("f_lo, c_hold, r_source and t_switch must be positive")
+    far below the LO, and a period average of H gives the DC response.
+    g_load is the IF amplifier's input conductance at the hold node, whose
+    noise is in e_noise and i_noise. measured_db, the conversion that a
+    transient gives from an ideal source at the switches' input to the hold
+    node, scales the signal where the conductance model is too quick at RF."""
+    if min(f_lo, c_hold) <= 0 or r_source <= 0 or t_switch <= 0 or g_load < 0:
+        raise NoiseError("f_lo, c_hold, r_source and t_switch must be positive, g_load not negative")
     period = 1 / f_lo
     time, conductance = one_period(time, conductance, period)
     share = 1 / (1 + conductance * r_source)
     total = conductance * share
-    weights, _ = impulse_weights(time, total, c_hold)
+    weights, _ = impulse_weights(time, total + g_load, c_hold)
 
     density = 2 * BOLTZMANN * total * (t_switch * share + T_REFERENCE * conductance * r_source * share)
     hold_noise = 2 * integrate(time, weights ** 2 * density) / period
 
-    omega = 2 * math.pi * 4 * f_lo
-    conversion = abs(integrate(time, weights * total * np.exp(1j * omega * time))) / period
+    conversion = conversion_of(time, weights, total, f_lo)
     if conversion == 0:
         raise NoiseError("no conversion at 4 f_LO")
     source_dsb = 2 * conversion ** 2 * 4 * BOLTZMANN * T_REFERENCE * r_source
@@ -115,7 +125,7 @@ def estimate(time, conductance, f_lo, c_hold, r_source, t_switch, e_noise=0.0, i
     r_hold = float(integrate(time, weights)) / period
     amplifier = e_noise ** 2 + (i_noise * r_hold) ** 2
     factor = (hold_noise + amplifier) / source_dsb
-    return {
+    figures = {
         "nf_dsb_db": 10 * math.log10(factor),
         "conversion_emf_db": 20 * math.log10(conversion),
         "hold_noise_v2_hz": hold_noise,
@@ -124,6 +134,13 @@ def estimate(time, conductance, f_lo, c_hold, r_source, t_switch, e_noise=0.0, i
         "share_if_amplifier": amplifier / (hold_noise + amplifier),
         "window_fraction": float(np.mean(conductance > 0.1 * np.max(conductance))),
     }
+    if measured_db is not None:
+        ideal_weights, _ = impulse_weights(time, conductance + g_load, c_hold)
+        model_db = 20 * math.log10(conversion_of(time, ideal_weights, conductance, f_lo))
+        figures["conversion_ideal_source_model_db"] = model_db
+        figures["conversion_shortfall_db"] = model_db - measured_db
+        figures["nf_dsb_upper_db"] = figures["nf_dsb_db"] + model_db - measured_db
+    return figures
 
 
 def main(argv=None):
@@ -135,11 +152,15 @@ def main(argv=None):
     parser.add_argument("--temperature", type=float, default=27.0, help="switch temperature in C")
     parser.add_argument("--e-noise", type=float, default=0.0, help="IF amplifier input noise voltage in V/sqrt(Hz)")
     parser.add_argument("--i-noise", type=float, default=0.0, help="IF amplifier input noise current in A/sqrt(Hz)")
+    parser.add_argument("--g-load", type=float, default=0.0, help="IF amplifier input conductance at the hold node in S")
+    parser.add_argument("--measured-conversion-db", type=float,
+                        help="hold-node IF per volt at the switches' input from a transient with an ideal source")
     arguments = parser.parse_args(argv)
     try:
         time, conductance = read_conductance(arguments.conductance)
         figures = estimate(time, conductance, arguments.f_lo, arguments.c_hold, arguments.r_source,
-                           arguments.temperature + 273.15, arguments.e_noise, arguments.i_noise)
+                           arguments.temperature + 273.15, arguments.e_noise, arguments.i_noise,
+                           arguments.g_load, arguments.measured_conversion_db)
     except NoiseError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
