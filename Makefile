@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 
-CELLS := cascode24 cascode77 bias_switch band_decode ptat_bias dual_band_load output_buffer
+CELLS := cascode24 cascode77 bias_switch band_decode ptat_bias dual_band_load output_buffer if_amplifier
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 SHELL := bash
