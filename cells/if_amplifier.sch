@@ -13,7 +13,7 @@ T {input coupling, AC because hold sits at 0 V} 0 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=Cin model=cap_cmim spiceprefix=X m=1 w=81.6e-6 l=81.6e-6}
 C {lab_pin.sym} 0 130 0 1 {name=l1 lab=hold}
 C {lab_pin.sym} 0 190 0 1 {name=l2 lab=base}
-T {10 pF, 0.28 MHz corner on the bias resistance; top plate on hold} 60 150 0 0 0.2 0.2 {}
+T {10 pF for a 0.28 MHz corner on the bias resistance, top plate on hold} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 160 0 0 {name=Rbias model=rppd spiceprefix=X b=0 m=1 body=gnd w=0.5e-6 l=117.88e-6}
 C {lab_pin.sym} 420 130 0 1 {name=l3 lab=ref_in}
 C {lab_pin.sym} 420 190 0 1 {name=l4 lab=base}
@@ -112,7 +112,7 @@ T {one finger, about 46 uA} 1320 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=Cref model=cap_cmim spiceprefix=X m=1 w=36.5e-6 l=36.5e-6}
 C {lab_pin.sym} 0 1570 0 1 {name=l65 lab=ref_in}
 C {lab_pin.sym} 0 1630 0 1 {name=l66 lab=gnd}
-T {2 pF, through its base resistor the reference looks inductive, 24 kohm at 100 MHz without it} 60 1590 0 0 0.2 0.2 {}
+T {2 pF, without it the reference looks inductive through its base resistor (24 kohm at 100 MHz) and its noise reaches the base} 60 1590 0 0 0.2 0.2 {}
 T {output stage: eight units sink a constant pull-up current, Rfb sets the output resistance near 50 ohm} 0 1760 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 1840 0 0 {name=Qout1 model=npn13G2 spiceprefix=X Nx=1 }
 C {lab_pin.sym} 20 1810 0 1 {name=l67 lab=ifout}
@@ -238,8 +238,8 @@ T {local diode, the 10 um finger of every copy} 1320 2870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3040 0 0 {name=Rfilt model=rppd spiceprefix=X b=0 m=1 body=gnd w=0.5e-6 l=196.65e-6}
 C {lab_pin.sym} 0 3010 0 1 {name=l149 lab=gbias}
 C {lab_pin.sym} 0 3070 0 1 {name=l150 lab=gfilt}
-T {100 kohm} 60 3030 0 0 0.2 0.2 {}
+T {100 kohm, with Cfilt a 0.4 MHz low-pass on the gates of the copies} 60 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 3040 0 0 {name=Cfilt model=cap_cmim spiceprefix=X m=1 w=51.6e-6 l=51.6e-6}
 C {lab_pin.sym} 420 3010 0 1 {name=l151 lab=gfilt}
 C {lab_pin.sym} 420 3070 0 1 {name=l152 lab=vcc}
-T {4 pF, 0.4 MHz corner keeps the mirror noise off the sum node} 480 3030 0 0 0.2 0.2 {}
+T {4 pF, keeps the noise of the mirror chain off the sum node} 480 3030 0 0 0.2 0.2 {}
