@@ -5,12 +5,12 @@
 vport port rfin77 0
 r24 rfin24 0 50
 
-* Reference at -40 dBm, then three levels around the LNA's input P1dB, each
-* with 0.3 ns to settle and half an IF period fitted. A chain run costs
-* about 60 CPU seconds per simulated ns, so the levels are few and short;
-* make chain-sweep runs the full sweep.
+* Reference at -40 dBm, then two levels where the chain compresses and two
+* around the LNA's own input P1dB, each with 0.3 ns to settle and half an IF
+* period fitted. A chain run costs about 60 CPU seconds per simulated ns, so
+* the levels are few and short; the compression sweep is a make target.
 .param f_rf=79g f_lo=19.5g lo_dbm=6 band=1
-.param reference_dbm=-40 first_dbm=-24 step_db=3 levels=3
+.param reference_dbm=-40 first_dbm=-32 step_db=4 levels=4
 .param tsettle=0.3n window=0.5n measure_port=0 measure_stage=1 measure_oxide=0
 
 .include conversion.spice

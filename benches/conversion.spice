@@ -97,7 +97,21 @@ if $?rx_tone
   * with let belong to the plot of the run, so each run's figures are worked
   * out from the parameters again, and the run count is a variable.
   set good = 1
+
+  * The mixer is xmixer in the mixer's own benches and inside xdut in the
+  * chain's
+  if measure_port
+    set oxide_at = xmixer
+  else
+    set oxide_at = xdut.xmixer
+  end
   foreach run 0 1
+    * The thin-oxide case needs one run
+    if measure_oxide
+      if $run = 1
+        break
+      end
+    end
     alterparam ramp=0
     alterparam lo_on=1
     if $run = 0
@@ -108,12 +122,12 @@ if $?rx_tone
     reset
     if measure_port
       save v(ifload) v(port) i(vport) i(vsupply) i(vmixer) v(vcc)
-      if measure_oxide
-        save v(xmixer.rf) v(xmixer.hold) v(xmixer.xswitch.mid_a) v(xmixer.xswitch.mid_b)
-        save v(xmixer.xswitch.gate_p) v(xmixer.xswitch.gate_n) v(xmixer.xswitch.bias)
-      end
     else
       save v(ifload) v(xdut.rfout) i(vsupply) v(vcc)
+    end
+    if measure_oxide
+      save v({$oxide_at}.rf) v({$oxide_at}.hold) v({$oxide_at}.xswitch.mid_a) v({$oxide_at}.xswitch.mid_b)
+      save v({$oxide_at}.xswitch.gate_p) v({$oxide_at}.xswitch.gate_n) v({$oxide_at}.xswitch.bias)
     end
     let pace = 1/(32*f_rf)
     let tstop = tstart + (levels + 1)*tlevel + pace
@@ -135,9 +149,13 @@ if $?rx_tone
       echo "note: a step of tone run $run exceeds 1/32 RF period, no figures"
       set good = 0
     end
-    let before = time le tstart
-    let start_current = mean(i(vsupply)*before)/mean(before)
+    * The operating point at time zero, since the LO starts there
+    let start_current = i(vsupply)[0]
     let settled = $rx_settled
+    let start_ma = start_current*1e3
+    let settled_ma = settled*1e3
+    echo "run$run start_supply_ma = $&start_ma"
+    echo "run$run settled_supply_ma = $&settled_ma"
     if abs(start_current - settled) gt (1e-2*abs(settled) + 1e-6)
       echo "note: tone run $run did not start from the settled bias, no figures"
       set good = 0
@@ -157,13 +175,13 @@ if $?rx_tone
 
     * Thin oxide: every terminal pair of every sg13_lv device, bulk at ground
     if measure_oxide
-      let rf = v(xmixer.rf)
-      let hold = v(xmixer.hold)
-      let mid_a = v(xmixer.xswitch.mid_a)
-      let mid_b = v(xmixer.xswitch.mid_b)
-      let gate_p = v(xmixer.xswitch.gate_p)
-      let gate_n = v(xmixer.xswitch.gate_n)
-      let bias = v(xmixer.xswitch.bias)
+      let rf = v({$oxide_at}.rf)
+      let hold = v({$oxide_at}.hold)
+      let mid_a = v({$oxide_at}.xswitch.mid_a)
+      let mid_b = v({$oxide_at}.xswitch.mid_b)
+      let gate_p = v({$oxide_at}.xswitch.gate_p)
+      let gate_n = v({$oxide_at}.xswitch.gate_n)
+      let bias = v({$oxide_at}.xswitch.bias)
       let peaks = vector(20)
       let peaks[0] = vecmax(abs(gate_p - rf))
       let peaks[1] = vecmax(abs(gate_p - mid_a))
@@ -186,14 +204,7 @@ if $?rx_tone
       let peaks[18] = vecmax(abs(bias))
       let peaks[19] = 0
       let peak = vecmax(peaks)
-      echo "run$run oxide_peak_v = $&peak"
-      if $run = 0
-        set oxide_first = "$&peak"
-      else
-        let first = $oxide_first
-        let peak = (peak gt first)*peak + (peak le first)*first
-        echo "peak_v = $&peak"
-      end
+      echo "peak_v = $&peak"
     end
 
     if measure_port
@@ -210,14 +221,14 @@ if $?rx_tone
   if $rx_still = 0
     echo "note: the supply current had not settled before the tone, no figures"
   else
-    if $good = 1
-      if measure_port
-        shell python3 $ROOT/tools/conversion.py tone0.dat tone1.dat --f-rf $&f_rf --f-lo $&f_lo --f-if $&f_if --windows $windows --source-dbm=$sources --port "v(port)" --port-current "i(vport)"
-      else
-        if measure_stage
-          shell python3 $ROOT/tools/conversion.py tone0.dat tone1.dat --f-rf $&f_rf --f-lo $&f_lo --f-if $&f_if --windows $windows --source-dbm=$sources --stage-output "v(xdut.rfout)"
+    if measure_oxide
+      echo "note: the thin-oxide case runs once, so it gives no conversion figures"
+    else
+      if $good = 1
+        if measure_port
+          shell python3 $ROOT/tools/conversion.py tone0.dat tone1.dat --f-rf $&f_rf --f-lo $&f_lo --f-if $&f_if --windows $windows --source-dbm=$sources --port "v(port)" --port-current "i(vport)"
         else
-          shell python3 $ROOT/tools/conversion.py tone0.dat tone1.dat --f-rf $&f_rf --f-lo $&f_lo --f-if $&f_if --windows $windows --source-dbm=$sources
+          shell python3 $ROOT/tools/conversion.py tone0.dat tone1.dat --f-rf $&f_rf --f-lo $&f_lo --f-if $&f_if --windows $windows --source-dbm=$sources --stage-output "v(xdut.rfout)"
         end
       end
     end
@@ -232,13 +243,15 @@ else
   * Settling run from the supply ramp with no LO and no RF
   * Every node is kept, since its end becomes the nodeset of the tone runs.
   * The supply current must move by under 0.5 percent plus 1 uA in the last
-  * microsecond.
+  * microsecond. The IF amplifier's input coupling (10 pF on 60 kohm, for
+  * its 0.3 MHz corner) takes about 5 us to charge, so the run is 7 us
+  * long at steps of up to 4 ns.
   let missing = 1e30
   let settled = missing
   let early = missing
-  tran 2n 3u 1.8u 2n
-  meas tran settled avg i(vsupply) from=2.9u to=3u > /dev/null
-  meas tran early avg i(vsupply) from=1.9u to=2u > /dev/null
+  tran 4n 7u 5.8u 4n
+  meas tran settled avg i(vsupply) from=6.9u to=7u > /dev/null
+  meas tran early avg i(vsupply) from=5.9u to=6u > /dev/null
   let still = (settled lt missing) * (abs(settled - early) lt (5e-3*abs(settled) + 1e-6))
   set rx_still = "$&still"
   set rx_settled = "$&settled"

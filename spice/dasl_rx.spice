@@ -6,11 +6,13 @@
 .include ../build/netlist/if_amplifier.spice
 
 * Dual-band input network with its coils from tools/mixer_input_design.py:
-* the 2 f_LO trap and the DC return at the switches' side
+* the 2 f_LO trap and the DC return at the switches' side, and the tank that
+* lifts the 24 GHz damping off the upper band
 .subckt mixer_network in rf gnd
-xinput in rf gnd trap mixer_input
-xltrap rf trap coil l=208.44p
-xlreturn rf gnd coil l=184.59p
+xinput in rf gnd trap damp mixer_input
+xltrap rf trap coil l=197.77p
+xlreturn rf gnd coil l=207.08p
+xldamp damp gnd coil l=100p
 .ends mixer_network
 
 .subckt mixer in lo_p lo_n ifout pbias vcc gnd

@@ -14,6 +14,7 @@ SPOT_FREQUENCIES = {"flo": 19.5e9, "4flo": 78e9}
 # cap_cmim of the kit: 1.5 fF per um^2 of area and 0.04 fF per um of perimeter
 CMIM_AREA, CMIM_PERIM = 1.5e-15, 0.04e-15
 CMIM_GRID_UM = 0.01
+MIN_TRAP_DB = 10.0
 
 
 class DesignError(Exception):
@@ -178,7 +179,13 @@ def solve(loads, f_trap, q):
         found.append(v)
     if not found:
         raise DesignError("no realisable ladder for these loads: every choice of signs needs a negative coil or capacitor")
-    found.sort(key=lambda v: v["worst_lossy_db"])
+    # A ladder whose trap coil is large matches well but hardly traps, so
+    # ladders whose trap takes at least 10 dB off the 2 f_LO leak come first
+    band = np.linspace(f_trap * 0.975, f_trap * 1.025, 21)
+    for v in found:
+        load = loads[1][1]
+        v["trap_db"] = float(np.min(transfer_db(v, load, band, q, trap=False) - transfer_db(v, load, band, q)))
+    found.sort(key=lambda v: (v["trap_db"] < MIN_TRAP_DB, v["worst_lossy_db"]))
     return found
 
 
@@ -275,11 +282,11 @@ def positive_float(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--r-low", type=positive_float, default=231.0,
+    parser.add_argument("--r-low", type=positive_float, default=56.7,
                         help="switches' parallel R at the low band centre (ohm)")
-    parser.add_argument("--c-low", type=positive_float, default=57.8e-15,
+    parser.add_argument("--c-low", type=positive_float, default=37.2e-15,
                         help="switches' parallel C at the low band centre (F)")
-    parser.add_argument("--r-high", type=positive_float, default=76.3,
+    parser.add_argument("--r-high", type=positive_float, default=69.8,
                         help="switches' parallel R at the high band centre (ohm)")
     parser.add_argument("--c-high", type=positive_float, default=28.8e-15,
                         help="switches' parallel C at the high band centre (F)")

@@ -1,6 +1,7 @@
 * Mixer input network: match into the switches' stand-in, and the 2 f_LO trap
 
 .lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
 .temp 27
 .option method=gear reltol=1e-4
 
@@ -13,12 +14,13 @@
 .csparam r24={r24} r79={r79}
 
 * coils of the SPICE level
-.param lt=208.44p lout=184.59p
+.param lt=197.77p lout=207.08p ldamp=100p
 
 * 24 GHz match: 1 V source in 50 ohm, 24 GHz stand-in
 va24 src24 0 dc 0 ac 1
 rs24 src24 in24 50
-xm24 in24 out24 0 trap24 mixer_input
+xm24 in24 out24 0 trap24 damp24 mixer_input
+xld24 damp24 0 coil l={ldamp}
 xlt24 out24 trap24 coil l={lt}
 xlo24 out24 0 coil l={lout}
 rsw24 out24 0 {r24}
@@ -27,7 +29,8 @@ csw24 out24 0 {c24}
 * 77 to 81 GHz match, 79 GHz stand-in
 va79 src79 0 dc 0 ac 1
 rs79 src79 in79 50
-xm79 in79 out79 0 trap79 mixer_input
+xm79 in79 out79 0 trap79 damp79 mixer_input
+xld79 damp79 0 coil l={ldamp}
 xlt79 out79 trap79 coil l={lt}
 xlo79 out79 0 coil l={lout}
 rsw79 out79 0 {r79}
@@ -35,7 +38,8 @@ csw79 out79 0 {c79}
 
 * 1 mA into out with 50 ohm at in, with the trap
 rl_t in_t 0 50
-xm_t in_t out_t 0 trap_t mixer_input
+xm_t in_t out_t 0 trap_t damp_t mixer_input
+xld_t damp_t 0 coil l={ldamp}
 xlt_t out_t trap_t coil l={lt}
 xlo_t out_t 0 coil l={lout}
 rsw_t out_t 0 {r79}
@@ -44,7 +48,8 @@ ii_t 0 out_t dc 0 ac 1m
 
 * the same without the trap: Lt left out and Ct shorted
 rl_n in_n 0 50
-xm_n in_n out_n 0 0 mixer_input
+xm_n in_n out_n 0 0 damp_n mixer_input
+xld_n damp_n 0 coil l={ldamp}
 xlo_n out_n 0 coil l={lout}
 rsw_n out_n 0 {r79}
 csw_n out_n 0 {c79}
@@ -99,8 +104,9 @@ echo "transfer_78g_notrap_db = $&notrap_78_db"
 echo "notch_ghz = $&notch_ghz"
 .endc
 
-* Coils that the SPICE level places beside xNAME in out gnd trap mixer_input,
-* from tools/mixer_input_design.py:
-*   xltrap out trap coil l=208.44p
-*   xlreturn out gnd coil l=184.59p
+* Coils that the SPICE level places beside xNAME in out gnd trap damp
+* mixer_input, from tools/mixer_input_design.py:
+*   xltrap out trap coil l=197.77p
+*   xlreturn out gnd coil l=207.08p
+*   xldamp damp gnd coil l=100p
 .end
