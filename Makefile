@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
-BENCHES := sp24 sp77 noise24 noise77 idle decode large yield function startup p1db bias_loop model
+BENCHES := sp24 sp77 noise24 noise77 idle decode large yield function startup p1db bias_loop model mixer77 mixer24 chain77 chain24 oxide oxide24
 
 .PHONY: all netlists test pytest signoff cpu-table results datasheet-plots datasheet-tables clean layout layout-png crossings noise-record load-design
 
@@ -197,6 +197,28 @@ touchstone: netlists layout
 	    signoff sim signoff/dasl.toml sp$$0 --corner $$1 --out build/touchstone/sp$$0.$$1 > build/touchstone/sp$$0.$$1.log 2>&1; \
 	    python3 tools/touchstone.py build/touchstone/sp$$0.$$1/spec/sp$$0/$$1 build/touchstone/dasl_$${0}mode_$$1.s3p \
 	      --mode $$0 --corner $$1'
+
+# Mixer records outside CI, at tt: conversion, match and LO leakage across
+# both bands, the chain's compression sweep, the imbalanced LO (1 dB, 5
+# degrees) and the noise estimate, then one table of their figures
+# (build/mixer_records/table.md) and the datasheet's plot of conversion gain
+MIXER_CONFIG := benches/mixer_sweeps.toml
+MIXER_BAND77 := 77e9 78e9 79e9 80e9 81e9
+MIXER_BAND24 := 24.0e9 24.1e9 24.25e9
+MIXER_JOBS ?= 4
+
+.PHONY: mixer-records
+
+mixer-records: netlists layout
+	@rm -rf build/mixer_records
+	@mkdir -p build/mixer_records
+	@{ for f in $(MIXER_BAND77); do echo "mixer_band77 f_rf=$$f"; done; \
+	   for f in $(MIXER_BAND24); do echo "mixer_band24 f_rf=$$f"; done; \
+	   for bench in chain_sweep mixer_imbalance77 mixer_imbalance24 mixer_noise77 mixer_noise24; do echo "$$bench -"; done; } | \
+	  xargs -P $(MIXER_JOBS) -n 2 sh -c 'name=$$0; [ "$$1" = - ] || name=$$0.$${1#f_rf=}; echo "mixer-records: $$name"; \
+	    if [ "$$1" = - ]; then at=""; else at="--at $$1"; fi; \
+	    signoff sim $(MIXER_CONFIG) $$0 --corner tt $$at --out build/mixer_records/$$name > build/mixer_records/$$name.log 2>&1 || true'
+	python3 tools/mixer_records.py build/mixer_records --plot doc/img/mixer_conversion.png | tee build/mixer_records/table.md
 
 # Self-checking testbench of the SystemVerilog model, in Icarus
 .PHONY: model-test

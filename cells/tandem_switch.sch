@@ -68,7 +68,7 @@ C {lab_pin.sym} 2020 1170 0 1 {name=l29 lab=bias}
 C {lab_pin.sym} 1980 1200 0 0 {name=l30 lab=bias}
 C {lab_pin.sym} 2020 1230 0 1 {name=l31 lab=gnd}
 C {lab_pin.sym} 2020 1200 0 1 {name=l32 lab=gnd}
-T {one switch finger as a diode at 120 uA, so that the gates sit a fixed step above the switches' own threshold (0.59 V at tt)} 2060 1190 0 0 0.2 0.2 {}
+T {one switch finger as a diode at 90 uA, so that the gates sit a fixed step above the switches' own threshold (0.59 V at tt)} 2060 1190 0 0 0.2 0.2 {}
 T {replica current from pbias} 0 1360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=Msample model=sg13_hv_pmos spiceprefix=X m=1 w=20u l=1u ng=4}
 C {lab_pin.sym} 20 1410 0 1 {name=l33 lab=vcc}
@@ -94,9 +94,9 @@ C {lab_pin.sym} 1980 1600 0 0 {name=l46 lab=pgate}
 C {lab_pin.sym} 2020 1630 0 1 {name=l47 lab=pgate}
 C {lab_pin.sym} 2020 1600 0 1 {name=l48 lab=vcc}
 T {local diode so that pbias carries no large gate} 2060 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=Mcopy model=sg13_hv_pmos spiceprefix=X m=1 w=120u l=1u ng=24}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=Mcopy model=sg13_hv_pmos spiceprefix=X m=1 w=90u l=1u ng=18}
 C {lab_pin.sym} 20 1730 0 1 {name=l49 lab=vcc}
 C {lab_pin.sym} -20 1760 0 0 {name=l50 lab=pgate}
 C {lab_pin.sym} 20 1790 0 1 {name=l51 lab=bias}
 C {lab_pin.sym} 20 1760 0 1 {name=l52 lab=vcc}
-T {times 3, 120 uA into the replica} 60 1750 0 0 0.2 0.2 {}
+T {times 2.25, 90 uA into the replica, which keeps the thin oxide under 1.2 V at ff_hot, where the PTAT current raises the overdrive} 60 1750 0 0 0.2 0.2 {}
