@@ -42,11 +42,11 @@ C {lab_pin.sym} 0 530 0 1 {name=l17 lab=hold}
 C {lab_pin.sym} 0 590 0 1 {name=l18 lab=gnd}
 T {30 fF: the IF input already holds the sample (about 5 percent droop per hold at 6 GHz LO into 10 kohm), and each further 30 fF costs about 0.25 dB at a 1 GHz IF} 60 550 0 0 0.2 0.2 {}
 T {LO coupling and termination} 0 720 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Clo_p model=cap_cmim spiceprefix=X m=1 w=36.5e-6 l=36.5e-6}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Clo_p model=cap_cmim spiceprefix=X m=1 w=16.27e-6 l=16.27e-6}
 C {lab_pin.sym} 0 770 0 1 {name=l19 lab=lo_p}
 C {lab_pin.sym} 0 830 0 1 {name=l20 lab=gate_p}
-T {2 pF, 13 ohm at 6 GHz and 4 ohm at 19.5 GHz in the 100 ohm LO loop; 1 pF costs 0.3 dB in the 24 GHz band} 60 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=Clo_n model=cap_cmim spiceprefix=X m=1 w=36.5e-6 l=36.5e-6}
+T {0.4 pF: 20 ohm at 19.5 GHz but 66 ohm at 6 GHz in the 100 ohm LO loop, so the gates swing about 65 mV less in the 24 GHz mode, where the LNA swings the switches harder, and the thin oxide stays under 1.2 V at ff_hot with the largest input} 60 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=Clo_n model=cap_cmim spiceprefix=X m=1 w=16.27e-6 l=16.27e-6}
 C {lab_pin.sym} 2000 770 0 1 {name=l21 lab=lo_n}
 C {lab_pin.sym} 2000 830 0 1 {name=l22 lab=gate_n}
 T {same as Clo_p} 2060 790 0 0 0.2 0.2 {}
