@@ -10,7 +10,7 @@ r24 rfin24 0 50
 * period fitted. A chain run costs about 60 CPU seconds per simulated ns, so
 * the levels are few and short; the compression sweep is a make target.
 .param f_rf=79g f_lo=19.5g lo_dbm=6 band=1
-.param reference_dbm=-40 first_dbm=-32 step_db=4 levels=4
+.param reference_dbm=-40 first_dbm=-30 step_db=4 levels=4
 .param tsettle=0.3n window=0.5n measure_port=0 measure_stage=1 measure_oxide=0
 
 .include conversion.spice

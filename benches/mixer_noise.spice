@@ -31,7 +31,7 @@ cpad_lon lo_n 0 20f
 * +-1 mV, plus 1 mV at 1 GHz, which the two runs share; the IF amplifier
 * loads the hold node as in the mixer
 vrf rf 0 0
-vhold hold 0 sin({probe} 1m 1g)
+vhold hold 0 sin({probe} {lo_on*1m} 1g)
 xswitch rf hold lo_p lo_n pbias vcc 0 tandem_switch
 xif hold ifout pbias vcc 0 if_amplifier
 cifblock ifout ifload 3n
@@ -40,7 +40,7 @@ rifload ifload 0 50
 * A second set of switches driven at f_rf from an ideal source, whose hold
 * node's IF gives the conversion that the conductance model leaves out the
 * switches' own speed from
-vrf_ideal rf_ideal 0 sin(0 {probe} {f_rf})
+vrf_ideal rf_ideal 0 sin(0 {lo_on*probe} {f_rf})
 xswitch_ideal rf_ideal hold_ideal lo_p lo_n pbias vcc 0 tandem_switch
 xif_ideal hold_ideal ifout_ideal pbias vcc 0 if_amplifier
 cw_hold_ideal hold_ideal 0 3f
@@ -151,8 +151,9 @@ if $?noise_probe
   shell python3 $ROOT/tools/mixer_noise.py conductance.txt --f-lo $&f_lo --c-hold $noise_c_hold --r-source $noise_r_source --e-noise $noise_e_if --g-load $noise_g_load --measured-conversion-db=$noise_measured
   shell python3 $ROOT/tools/bench_cpu.py
 else
-  * Settling run from the supply ramp with no LO
-  tran 2n 3u 1.8u 2n
+  * Settling run from the supply ramp with no LO and no RF, 7 us for the IF
+  * amplifier's input coupling, as in conversion.spice
+  tran 4n 7u 5.8u 4n
   set filetype=ascii
   write settle
   shell python3 $ROOT/tools/second_pass.py settle probe.sp nodeset.spice

@@ -648,3 +648,113 @@ Drawing the buffer met these in turn:
   the top part is placed relative to the outermost track;
 - the rtop label sat only on the rsil head inside a subcell: a Metal2 pad
   of the top cell carries it.
+
+Mixer: tandem switch converts 5 dB worse at 79 GHz than estimated
+-----------------------------------------------------------------
+
+The switch block bench gave -12.0 dB from the input port's voltage to the
+hold node's IF at 79 GHz at tt, against -6.7 to -9.3 dB in the review and
+-4.8 dB by hand. The hand figure takes the switch as a conductance that
+follows the gates at once. At an overdrive of about 0.1 V the charge of the
+mid node and the channel flows through about 260 ohm at the window's centre,
+which is slow at 79 GHz, and the product does not change with the width.
+The same circuit at a quarter and a tenth of the frequency converts at -6.5
+and -5.9 dB. Fingers of 5 um with the input switches' drains on the mid
+node took back 0.85 dB. The rest is left to the IF amplifier, whose gain of
+14.3 dB gives the mixer 3.2 dB at 79 GHz.
+
+Mixer: the first input network had no solution for the real switches
+--------------------------------------------------------------------
+
+The first network put the 2 f_LO trap at the LNA side, with a series coil
+and capacitor and the return coil at the switches. It was solved on the
+review's estimate of the sampled input (66 ohm and 96 ohm). The switch's
+transient then gave 76.3 ohm with 26.8 fF at 79 GHz and 231 ohm with
+55.8 fF at 24.1 GHz, and no trap coil served both bands. The trap and the
+return coil now both sit at the switches' side, where each band's
+susceptance is set, and one series capacitor matches both bands. The trap
+also shorts the 2 f_LO current where the switches make it.
+
+Mixer: thin oxide over 1.2 V at ff_hot with the largest input
+-------------------------------------------------------------
+
+With the LNA driven at -10 dBm, the switches' input swings on top of the
+gates' bias and LO. The gate-source voltage of the input switches reached
+1.216 V in the 77 GHz mode and 1.426 V in the 24 GHz mode at ff_hot, with
+the replica at 120 uA and 2 pF of LO coupling. The switch's 231 ohm input
+at 24 GHz, matched to the LNA, turns its power into a large swing. Three
+changes brought both under 1.2 V:
+
+- a damping branch at the switches' side, 70 ohm of rppd in series with a
+  tank resonant at 79 GHz, which halves the switches' resistance at 24 GHz
+  only (1.306 V);
+- the replica at 90 uA instead of 120 uA, because the PTAT current raises
+  the overdrive when hot (1.165 V in the 77 GHz mode, 1.277 V at 24 GHz);
+- LO coupling of 0.4 pF, 66 ohm at 6 GHz and 20 ohm at 19.5 GHz, which
+  lowers the gates' swing in the 24 GHz mode only (1.137 V and 1.174 V).
+
+They cost 0.7 dB of conversion at 79 GHz and 5.6 dB of the spare 24 GHz
+conversion at tt (mixer gain 3.2 and 7.7 dB).
+
+Mixer: the IF amplifier's first output stage had no headroom
+------------------------------------------------------------
+
+A common-emitter stage with an emitter-follower output moves its emitter
+only between about 0.2 and 0.6 V at 1.5 V, and 0 dBm into 50 ohm behind a
+back termination needs about 0.44 V each way. The output now comes from
+eight npn collectors against a pmos pull-up current, with a 6 kohm feedback
+resistor that sets the 50 ohm output and the gain. The first such netlist
+gained 7.5 dB, not 15 dB: one npn13G2 unit has about 28.5 ohm of internal
+emitter resistance and a high-injection knee near 2.25 mA, so four units
+at 1.2 mA gave a third of the hand gm. Eight units at 0.69 mA with 24 ohm
+of emitter resistance each gave 14.3 dB, flat within 0.3 dB from 1 MHz to
+1 GHz. Its output P1dB at 1 GHz is -0.84 dBm, under the 0 dBm aimed at,
+because the class-A pull-up can push no more than its 5.5 mA.
+
+Mixer benches: the IF amplifier had not settled after 3 us
+----------------------------------------------------------
+
+The conversion benches first took the settling run of the LNA's benches,
+3 us at 2 ns steps. The IF amplifier's 10 pF input coupling on 60 kohm was
+still charging then (its base rose from 0.36 to 0.79 V between 2 and 3 us),
+and the supply check refused every run. The run is now 7 us long at steps
+of up to 4 ns, about the same number of points.
+
+Mixer benches: the start check read the LO's first transient
+------------------------------------------------------------
+
+The tone runs were refused as not starting from the settled bias, 6.07 mA
+against 6.22 mA. The check averaged the supply current before the RF tone,
+over the first 50 ps, while the LO had already started there; the
+operating point itself matched the settled run within 0.7 uA. The check now
+reads the current at time zero.
+
+Mixer benches: ngspice control traps
+------------------------------------
+
+Vectors made with ``let`` belong to the plot that is current, so a loop
+counter defined before a transient is gone after it; the loop variable of
+``foreach`` and the run flags are control variables now. A source given as
+``dc V sin(0 A f)`` takes the sine's offset, 0, in a transient, so the
+switch probe's +-1 mV sat at zero until the offset moved into the sine.
+After a transient with ``save``, an AC run keeps that save list, so the
+probe's network impedance was missing until ``delete all`` cleared it.
+
+Mixer noise estimate: the conductance model converts too well at 79 GHz
+-----------------------------------------------------------------------
+
+The estimate first took the signal from its own model of the switch, a
+conductance that follows the gates at once, as the hand figure did. That
+is the same 5 dB that the switch loses at 79 GHz, so the noise figure came
+out low. The noise deck now also runs the switches from an ideal source at
+f_RF, and the estimate gives a second, upper figure with the signal scaled
+by the conversion that this transient measures.
+
+Mixer: the chain compresses long before the LNA
+-----------------------------------------------
+
+The first chain run at 79 GHz had 3 dB of compression at -24 dBm, where the
+LNA alone had 0.4 dB. The LNA's output there, about -6 dBm, swings the
+switches' input by about 0.2 V, which is more than the gates' overdrive of
+about 0.1 V, so the window opens and closes with the RF. The LO swing is
+bounded by the thin oxide. The row chain_p1db_margin stays pending.

@@ -409,3 +409,86 @@ kept with the mixer.
        by 0.03 dB, as predicted.
      - noise77 at tt, ss_hot and ff_hot with each attempt and its prediction
        (``doc/runs.rst``)
+
+Review of the mixer plan
+------------------------
+
+The plan's section on the quasi-subharmonic mixer got the same review
+before the mixer was built. The reviewer worked the cases by hand with DC
+and AC runs of one sg13_lv_nmos, and ran no mixer transient, so the
+conversion and compression figures of the findings were estimates. The
+last column names the runs of the first cut that now cover each one, all
+at tt unless it says otherwise (``doc/runs.rst``, "The mixer's first cut").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A fixed gate bias lets the conduction window follow the threshold
+       (0.51 V tt, 0.59 V ss_cold, 0.40 V ff_hot); with 0.45 V of gate
+       swing the window is 0.55, 0.30 and 0.93 of the RF period.
+     - serious
+     - The gates are biased from a replica switch, one switch finger as a
+       diode fed from the PTAT line, so their bias follows the threshold
+       (0.592 V tt, 0.646 V ss_cold, 0.528 V ff_hot at the first current).
+     - tandem switch block benches at tt, ss_cold and ff_hot; row
+       mixer_gain_77g at tt, its corners pending
+   * - 30
+     - Gates with only coupling capacitors take 0.85 V of the LO's swing
+       and need a bias near 0.84 V, so they peak near 1.7 V against the
+       thin oxide's 1.2 V.
+     - serious
+     - Each LO phase is terminated at the gates in 50 ohm of rppd. With the
+       largest input the LNA's own output adds to the gate-source voltage
+       as well, so the replica runs at 90 uA and the LO coupling is 0.4 pF,
+       which lowers the gate swing at 6 GHz only.
+     - rows thin_oxide_peak and thin_oxide_peak_24g (benches oxide and
+       oxide24 at ff_hot, the chain with -10 dBm at its input)
+   * - 31
+     - The phase exchange cancels only the odd LO harmonics; the second one
+       puts about -36 dBm at 39.5 GHz on the LNA output, and an imbalanced LO
+       leaves about -40.5 dBm at f_LO.
+     - serious
+     - A series trap at 39.5 GHz at the switches' side of the input network,
+       where the 2 f_LO current is made.
+     - rows lo_leak and lo_leak_24g; the imbalanced LO (1 dB, 5 degrees)
+       in ``make mixer-records``; the planted fault
+       switch_pairs_same_phase
+   * - 32
+     - The LNA's output P1dB is about -5 dBm, so a mixer whose input P1dB is
+       -10 dBm compresses before the LNA.
+     - serious
+     - The row is on the chain: its input P1dB against the LNA's own in the
+       same run. The first cut misses it (pending).
+     - row chain_p1db_margin (bench chain77); the compression sweep in
+       ``make mixer-records``
+   * - 33
+     - The sampled input moves from 109 ohm to 4.4 kohm over an LO cycle,
+       so .sp sees one state; a single-band match reflects 0.87 at 24.1
+       GHz; 9.37 dB of LNA and a 0 dB mixer miss a 10 dB chain.
+     - serious
+     - The input network is solved, like the shared load, on the sampled
+       impedance that the transient gives in each band (76.3 ohm with
+       26.8 fF at 79 GHz, 231 ohm with 55.8 fF at 24.1 GHz). The match is
+       read from the port's voltage and current at f_RF in the transient
+       with the LO running, and the IF amplifier gives the mixer gain.
+     - rows mixer_match_77g, mixer_match_24g, mixer_gain_77g,
+       mixer_gain_24g, chain_gain_77g, chain_gain_24g
+   * - 34
+     - Four corners of gain, six compression levels and a leakage run cost
+       about 80 CPU minutes; .noise at the LO's DC bias sees the wrong
+       hold-node impedance and leaves out the folding.
+     - moderate
+     - Two runs with opposite RF phase, subtracted; leakage and match from
+       the same runs; few, short levels for compression in CI and the sweep
+       outside it; the noise figure estimated from the switches'
+       conductance over the LO period, with the folding counted
+       (``tools/mixer_noise.py``).
+     - the CPU table of the CI run; the noise estimate in ``make
+       mixer-records``

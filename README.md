@@ -92,17 +92,18 @@ Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 | `make model-test` | the self-checking testbench of the SystemVerilog model in Icarus (also part of `make test`) |
 | `make datasheet-plots` | redraws the datasheet's plots from a `signoff run` folder (`SIGNOFF_RUN`) and the last compression sweep |
 | `make datasheet-tables` | writes the datasheet's tables of figures, model parameters and out-of-band gain from the last `signoff run` of both configurations |
+| `make mixer-records` | the mixer at tt outside CI: conversion, match and LO leakage at five points over 77 to 81 GHz and three over the 24 GHz band, the chain's compression sweep at 79 GHz, the imbalanced LO (1 dB, 5 degrees) in both bands and the noise estimate in both bands, with their table (`build/mixer_records/table.md`) and the datasheet's plot of conversion gain |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaf cells: cascode24, cascode77, bias_switch, band_decode, ptat_bias, dual_band_load, output_buffer |
+| cells/ | xschem leaf cells: cascode24, cascode77, bias_switch, band_decode, ptat_bias, dual_band_load, output_buffer, and the mixer's mixer_input, tandem_switch and if_amplifier |
 | layout/ | the Magic script that draws the core (cascode24, cascode77, bias_switch, output_buffer) |
-| spice/ | hand-written levels above them (dasl_core, dasl), the coil model and the mixer input model |
+| spice/ | hand-written levels above them (dasl_core, dasl, and dasl_rx with the mixer), the coil model and the mixer input model that the LNA's own benches keep |
 | benches/ | ngspice decks of every row of the specification, the load probe, the PTAT loop gain, and the crossing corners |
 | model/ | the real-number SystemVerilog model, its self-checking testbench and the tone sweep that the model bench runs |
-| tools/ | the two-port check, the reader of a sign-off run folder, the bench CPU figure and table, the load design, the PTAT loop gain, the model bench, the second pass of the AC benches, the noise breakdown, the compression table, the Touchstone writer, the layout picture, the results, crossing and datasheet tables and the datasheet plots |
+| tools/ | the two-port check, the reader of a sign-off run folder, the bench CPU figure and table, the load design, the PTAT loop gain, the model bench, the second pass of the AC benches, the noise breakdown, the compression table, the Touchstone writer, the layout picture, the results, crossing and datasheet tables and the datasheet plots, and for the mixer the input network's design, the conversion measurement of two transients, the noise estimate and the records' table |
 | signoff/ | the sign-off configurations of the whole IP and of the drawn core, the copy of the locked limits and the pending list |
 | tests/ | Python tests, their cases, and planted faults |
 | doc/ | datasheet, design review, design failures and recorded runs |
