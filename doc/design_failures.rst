@@ -747,8 +747,9 @@ The estimate first took the signal from its own model of the switch, a
 conductance that follows the gates at once, as the hand figure did. That
 is the same 5 dB that the switch loses at 79 GHz, so the noise figure came
 out low. The noise deck now also runs the switches from an ideal source at
-f_RF, and the estimate gives a second, upper figure with the signal scaled
-by the conversion that this transient measures.
+f_RF, and the estimate gives a second figure with the signal scaled by the
+conversion that this transient measures, 5.6 dB lower than the model's at
+79 GHz and 2.7 dB higher at 24.1 GHz.
 
 Mixer: the chain compresses long before the LNA
 -----------------------------------------------
@@ -758,3 +759,18 @@ LNA alone had 0.4 dB. The LNA's output there, about -6 dBm, swings the
 switches' input by about 0.2 V, which is more than the gates' overdrive of
 about 0.1 V, so the window opens and closes with the RF. The LO swing is
 bounded by the thin oxide. The row chain_p1db_margin stays pending.
+
+Mixer noise: the IF amplifier's input noise dominates
+-----------------------------------------------------
+
+The first estimate at 79 GHz (``make mixer-records``, bench mixer_noise77
+at tt) gives a DSB noise figure of 27.3 dB from the conductance model and
+32.9 dB with the conversion measured from an ideal source, against 12.5 dB
+that the thesis measured for its mixer. The IF amplifier's input noise,
+4.9 nV per root Hz at 100 MHz from the hold node's 531 ohm, is 73 percent
+of the hold node's noise; most of it is the gain stage's six 2.97 kohm
+emitter resistors, about 495 ohm in parallel. Behind the LNA's 17.5 dB the
+mixer would add about 5 dB to the chain's noise figure at tt. A quieter
+input stage (less emitter degeneration at more current, with the gain set
+again by the feedback resistor) is the lever; the first cut keeps the
+amplifier as it is, since no row holds the mixer's noise.

@@ -87,13 +87,13 @@ def test_bad_inputs_fail(tmp_path, capsys):
     assert "Error" in capsys.readouterr().err
 
 
-def test_measured_conversion_raises_the_upper_figure():
+def test_a_lower_measured_conversion_raises_the_transient_figure():
     time, g = windows(3e-12, 0.05)
     plain = mn.estimate(time, g, F_LO, 200e-15, 20.0, 300.0)
     model = mn.estimate(time, g, F_LO, 200e-15, 20.0, 300.0, measured_db=0.0)["conversion_ideal_source_model_db"]
     slower = mn.estimate(time, g, F_LO, 200e-15, 20.0, 300.0, measured_db=model - 4.0)
     assert slower["conversion_shortfall_db"] == pytest.approx(4.0, abs=1e-9)
-    assert slower["nf_dsb_upper_db"] == pytest.approx(plain["nf_dsb_db"] + 4.0, abs=1e-9)
+    assert slower["nf_dsb_transient_db"] == pytest.approx(plain["nf_dsb_db"] + 4.0, abs=1e-9)
 
 
 def test_load_conductance_lowers_the_hold_resistance():

@@ -139,7 +139,7 @@ def estimate(time, conductance, f_lo, c_hold, r_source, t_switch, e_noise=0.0, i
         model_db = 20 * math.log10(conversion_of(time, ideal_weights, conductance, f_lo))
         figures["conversion_ideal_source_model_db"] = model_db
         figures["conversion_shortfall_db"] = model_db - measured_db
-        figures["nf_dsb_upper_db"] = figures["nf_dsb_db"] + model_db - measured_db
+        figures["nf_dsb_transient_db"] = figures["nf_dsb_db"] + model_db - measured_db
     return figures
 
 

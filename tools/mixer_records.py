@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^([A-Za-z_][\w]*) = (\S+)\s*$")
 PARAM = re.compile(r"^\.param\b.*?\bf_rf\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", re.M)
 SCALE = {"": 1.0, "g": 1e9, "meg": 1e6, "k": 1e3}
 WANTED = ["conversion_gain_db", "match_db", "lo_leak_dbm", "mixer_power_mw", "ip1db_dbm", "stage_ip1db_dbm",
-          "p1db_margin_db", "nf_dsb_db", "nf_dsb_upper_db", "conversion_shortfall_db", "c_hold_ff",
+          "p1db_margin_db", "nf_dsb_db", "nf_dsb_transient_db", "conversion_shortfall_db", "c_hold_ff",
           "r_source_ohm", "if_input_noise_nv", "bench_cpu_s"]
 
 

@@ -17,6 +17,15 @@ DASL is a dual-band low-noise amplifier IP for an automotive FMCW radar receiver
                                    \-> keep-alive sinks on the middle nodes of all three cascodes
 ```
 
+The receive chain, `dasl_rx` in `spice/dasl_rx.spice`, puts the W-band quasi-subharmonic mixer behind `rfout`, so that either antenna port reaches one IF port, with the LO at a quarter of the RF in both bands. Its first cut is judged at tt.
+
+```
+ rfout --[Cs]--+-- rf --+ tandem_switch: two series nmos pairs, LO phases exchanged --+-- hold --[if_amplifier]-- ifout
+               |        |   gates on lo_p, lo_n (50 ohm rppd each) around a replica bias |      (npn, 14.3 dB, 50 ohm)
+          trap at 39.5 GHz, return coil,                                                 Chold
+          70 ohm damping with a 79 GHz tank (mixer_input)
+```
+
 | Port | Direction | Description |
 |---|---|---|
 | rfin24 | input | 24 GHz RF input, 50 ohm, AC coupled on chip |
@@ -27,6 +36,8 @@ DASL is a dual-band low-noise amplifier IP for an automotive FMCW radar receiver
 | ibias | input | 10 uA into the pin whenever vcc is present |
 | band_sel | input | 0 selects 24 GHz, 1 selects 77 GHz, CMOS levels of vcc |
 | pd | input | 1 powers down every branch except the keep-alive sinks |
+| lo_p, lo_n | input | `dasl_rx` only: differential LO, 100 ohm, at most +6 dBm available, 19.25 to 20.25 GHz in the 77 GHz mode and 6.00 to 6.06 GHz in the 24 GHz mode |
+| ifout | output | `dasl_rx` only: IF into 50 ohm, AC coupled off chip, 1 MHz to 1 GHz |
 
 ## Results
 
