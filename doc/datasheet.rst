@@ -6,11 +6,18 @@ automotive FMCW radar on IHP SG13G2. It amplifies 24.00 to 24.25 GHz from
 ``rfin24`` or 77 to 81 GHz from ``rfin77`` into one 50 ohm mixer port, and
 ``band_sel`` chooses the band. It runs from 1.35 to 1.65 V over -40 to
 125 C and needs 10 uA of bias current at ``ibias``. Nothing is trimmed.
+The receive chain ``dasl_rx`` adds a W-band quasi-subharmonic mixer behind
+that port, with one IF port for both bands; its first cut is described at
+its own section below.
 
 Every figure on this page comes from the ``bash .ci/run`` of 2026-12-24
-02:15 to 02:25 UTC on a clean clone of commit "Buffer input bench loads the
-buffer with the retuned coils; its row's reason follows", with an empty
-HOME, unless it names another run. The drawn
+05:09 to 05:23 UTC on a clean clone of commit 0366dd2 ("Mixer cells listed
+in the sign-off's library, noise estimate's second figure named for the
+transient's conversion, conversion plot from make mixer-records"), with an
+empty HOME, unless it names another run. Its LNA figures are the same as
+those of the run of 02:15 UTC on commit "Buffer input bench loads the
+buffer with the retuned coils; its row's reason follows", from whose run
+folders the LNA's plots below were drawn. The drawn
 cells (cascode24, cascode77, bias_switch and output_buffer) are simulated
 there from their extracted layout, with capacitance only, and every other
 cell from its schematic (xschem netlists, estimated wire loads, lumped coils
@@ -153,7 +160,7 @@ the project's own, in addition to the specification's.
 
 .. include:: datasheet_results.rst
 
-All rows are met except nf_77g, which misses 7 dB at ss_hot (8.72 dB)
+All rows of the LNA are met except nf_77g, which misses 7 dB at ss_hot (8.72 dB)
 and stays on the pending list. It meets 7 dB at the other three corners
 (6.32 dB at ff_hot). The whole amplifier's NFmin at ss_hot is 8.64 dB, so
 no input match reaches 7 dB there. The noise budget in ``doc/runs.rst``
@@ -168,7 +175,8 @@ power-down at tt. Of the 40 mismatch samples at ss_cold, the least S21 is
 14.41 dB over 77 to 81 GHz and 16.41 dB at 24 GHz. The planted faults (a
 start-up leg that never releases, a reference unit's base strap left off
 in the layout, a NOR24 gate taken from the band_sel pin, and C1 of the
-load drawn 10.52 um long instead of 20.52 um) each fail their row.
+load drawn 10.52 um long instead of 20.52 um) each fail their row. The
+mixer's rows are described in their own section below.
 
 Out-of-band gain
 ----------------
@@ -183,6 +191,146 @@ runs of the same CI run, on the extracted core and buffer. The 77 GHz mode's pea
 taken over 20 to 30 GHz in 25 MHz steps.
 
 .. include:: datasheet_out_of_band.rst
+
+Receive chain with the mixer (first cut)
+----------------------------------------
+
+``dasl_rx`` puts the W-band quasi-subharmonic mixer (Millimeter-Wave CMOS
+Front-End Components Design, chapter 8) behind ``rfout``, so that either
+antenna port reaches one IF port. One mixer serves both bands, with the LO
+at a quarter of the RF. Two sg13_lv_nmos switches in series carry the RF to
+a hold capacitor, their gates on the two phases of a differential LO around
+a common bias, so both conduct only near the crossings, twice per LO
+period. The hold node samples the RF at 2 f_LO, and the second harmonic of
+that sampling converts the RF to |f_RF - 4 f_LO|. A second pair with its LO
+phases exchanged cancels the odd LO harmonics at the input. The gates are
+biased from a replica switch, one switch finger as a diode at 90 uA from the
+PTAT line, so that the window follows the switches' own threshold, and each
+LO phase is terminated at the gates in 50 ohm of rppd through 0.4 pF.
+
+The input network (``mixer_input`` and three coils) matches the LNA's
+output to the switches' sampled input in both bands. It carries a series
+trap at 39.5 GHz, twice the 77 GHz mode's LO, at the switches' side, and a
+70 ohm damping branch with a tank at 79 GHz that halves the switches'
+resistance at 24 GHz only, so that the LNA's largest output keeps the thin
+oxide under its 1.2 V. The IF amplifier is an npn gain stage into a
+class-A shunt-feedback output of eight npn units against a pmos pull-up,
+biased from the PTAT line, with 14.3 dB of gain into 50 ohm and an output
+resistance near 50 ohm. It is bipolar because an FMCW IF lies between kHz
+and tens of MHz, where MOS flicker noise would dominate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Description
+   * - lo_p, lo_n
+     - differential LO, 100 ohm, at most +6 dBm available; 19.25 to 20.25
+       GHz in the 77 GHz mode, 6.00 to 6.06 GHz in the 24 GHz mode
+   * - ifout
+     - IF into 50 ohm, AC coupled off chip, 1 MHz to 1 GHz (the IF
+       amplifier's own corners are 0.28 MHz and 5.25 GHz)
+
+The rows below are the project's own and are judged at tt in this first
+cut, from ``benches/mixer77``,
+``mixer24``, ``chain77`` and ``chain24`` (the thin oxide at ff_hot, benches
+``oxide`` and ``oxide24``), of the same CI run as the rest of this page,
+with the mixer from its schematic and, in the chain, the drawn core and
+buffer from their extracted layout. The mixer alone is driven from a 50 ohm
+source and biased by the IP's own decode and PTAT cell. Each gain comes from two
+paced transients with opposite RF phase, subtracted, with the LO at +6 dBm
+through its 100 ohm source and the IF at 1 GHz (79 GHz, LO 19.5 GHz) or
+100 MHz (24.1 GHz, LO 6 GHz). The match comes from the port's voltage and
+current at f_RF in the same runs, and the LO leakage from their half-sum at
+f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Source
+   * - Mixer conversion gain at 79 GHz, LO 19.5 GHz (mixer_gain_77g)
+     - at least 2 dB
+     - 3.19 dB
+     - schematic mixer
+   * - Mixer conversion gain at 24.1 GHz, LO 6 GHz (mixer_gain_24g)
+     - at least 2 dB
+     - 7.72 dB
+     - schematic mixer
+   * - Chain gain from rfin77 at 79 GHz (chain_gain_77g)
+     - at least 10 dB
+     - 21.33 dB
+     - extracted core and buffer, schematic mixer
+   * - Chain gain from rfin24 at 24.1 GHz (chain_gain_24g)
+     - at least 14 dB
+     - 27.14 dB
+     - extracted core and buffer, schematic mixer
+   * - Mixer input match at 79 GHz (mixer_match_77g)
+     - at most -10 dB
+     - -21.94 dB
+     - schematic mixer
+   * - Mixer input match at 24.1 GHz (mixer_match_24g)
+     - at most -10 dB
+     - -13.34 dB
+     - schematic mixer
+   * - LO at the mixer input, worst of f_LO, 2 f_LO, 4 f_LO, LO 19.5 GHz (lo_leak)
+     - at most -40 dBm
+     - -53.48 dBm
+     - schematic mixer
+   * - The same with the LO at 6 GHz (lo_leak_24g)
+     - at most -40 dBm
+     - -49.20 dBm
+     - schematic mixer
+   * - Chain input P1dB at 79 GHz minus the LNA's own (chain_p1db_margin)
+     - at least -1 dB
+     - -7.80 dB (pending)
+     - extracted core and buffer, schematic mixer
+   * - Highest thin-oxide voltage, 77 GHz mode, at ff_hot (thin_oxide_peak)
+     - at most 1.2 V
+     - 1.137 V
+     - extracted core and buffer, schematic mixer
+   * - The same in the 24 GHz mode, at ff_hot (thin_oxide_peak_24g)
+     - at most 1.2 V
+     - 1.174 V
+     - extracted core and buffer, schematic mixer
+   * - Mixer supply power with the LO running (mixer_power)
+     - at most 10 mW
+     - 9.11 mW
+     - schematic mixer
+   * - DSB noise figure estimate at 79 GHz and 24.1 GHz
+     - none
+     - 27.3 and 32.9 dB at 79 GHz, 29.3 and 26.7 dB at 24.1 GHz (two estimates each)
+     - estimate from the schematic mixer
+The chain's input P1dB at 79 GHz is -28.43 dBm, 7.80 dB under the LNA's own
+in the same run, so the mixer compresses first and the row
+chain_p1db_margin is pending. The LNA's output near its P1dB swings the
+switches' input by more than the gates' overdrive, about 0.1 V, and the LO
+swing that would widen it is bounded by the thin oxide. Conversion across
+each band and the chain's compression sweep come from ``make
+mixer-records`` (``doc/runs.rst``).
+
+ngspice has no periodic noise analysis, so the mixer's double-sideband
+noise figure is an estimate (``tools/mixer_noise.py``): the switches'
+conductance over one LO period from a transient, the hold node's
+capacitance, the input network's source resistance and the IF amplifier's
+input noise give the hold node's noise with every folded band counted,
+against the source's noise in the two sidebands around 4 f_LO. The
+estimate is given twice, with the signal of the conductance model and with
+the conversion that a transient from an ideal source measures, which is
+5.6 dB lower at 79 GHz, because the switch is slow at RF, and 2.7 dB higher
+at 24.1 GHz. The input network's own loss is left out, which at 24.1 GHz,
+with the damping branch, makes the estimate low by several dB. The IF
+amplifier's input noise, mostly its emitter resistors, dominates, and it is
+high enough to add about 5 dB to the chain's noise figure at 79 GHz behind
+the LNA's gain. The method and its figures are in ``doc/runs.rst``.
+
+.. figure:: img/mixer_conversion.png
+
+   Mixer conversion gain from a 50 ohm source at its input to ifout at tt,
+   schematic, across the 24 GHz band (LO near 6 GHz) and 77 to 81 GHz (LO
+   near 19.5 GHz), from ``make mixer-records``. The dashed line is 2 dB.
 
 Behavioural model
 -----------------

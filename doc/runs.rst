@@ -1,13 +1,375 @@
 Recorded runs
 =============
 
-These runs answer the findings of the design reviews. The design is
+These runs answer the findings of the design reviews. The LNA is
 simulated with the drawn cells (cascode24, cascode77 and bias_switch, and
 since the noise work output_buffer) from their extracted layout, with
 capacitance only, and with every other block from its schematic (leaf cells
 netlisted from xschem, estimated wire loads, lumped coils). Parts before
 the noise work had the buffer from its schematic. Figures of the
 SystemVerilog model say so.
+
+The mixer's first cut
+---------------------
+
+The quasi-subharmonic mixer sits behind the LNA's output in ``dasl_rx``:
+the dual-band input network ``mixer_input`` with its coils, the balanced
+tandem switch ``tandem_switch`` and the IF amplifier ``if_amplifier``, all
+schematic. It is judged at tt in this first cut, and the thin oxide at
+ff_hot. Each block was designed on a block bench of its own in
+``benches/blocks`` (plain ``ngspice -b`` with the kit's corner libraries),
+and then in the sign-off's benches.
+
+Tandem switch alone
+~~~~~~~~~~~~~~~~~~~
+
+``benches/blocks/tandem_switch_tb.sp`` and its corner decks drive the
+switches' input from a 50 ohm source at -30 dBm available, with a stand-in
+of the IF amplifier's input (0.2 pF and 10 kohm in series, 100 fF across),
+and the LO at +6 dBm from 50 ohm on each side. They ran with the replica at
+120 uA and 2 pF of LO coupling, the cell as its first cut left it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 79 GHz
+     - tt, 24.1 GHz
+     - ss_cold, 79 GHz
+     - ff_hot, 79 GHz
+   * - Gate bias (V)
+     - 0.592
+     - 0.592
+     - 0.646
+     - 0.528
+   * - Port voltage to hold-node IF (dB)
+     - -12.02
+     - -5.34
+     - -11.33
+     - -14.57
+   * - Input, parallel R and C
+     - 76.3 ohm, 26.8 fF
+     - 231 ohm, 55.8 fF
+     - 77.6 ohm, 27.0 fF
+     - 75.2 ohm, 26.1 fF
+   * - LO at the input at f_LO, 2 f_LO, 4 f_LO (dBm)
+     - -109.9, -29.9, -69.6
+     - -118.5, -35.1, -58.9
+     - -101.6, -29.1, -56.5
+     - -111.2, -31.5, -59.8
+
+By hand the window is 0.29 of the LO period at tt from the switch's DC
+curve, the mean conductance 1.82 mS at 19.5 GHz and 1.01 mS at 6 GHz
+(simulated 1.78 and 1.02 mS), and the conversion -4.8 dB at 79 GHz. The
+hand figure leaves out how fast the switch is at RF, which is the whole
+difference at 79 GHz (see ``doc/design_failures.rst``). The replica holds
+the overdrive to a spread of 0.11 V over the corners, where a fixed bias of
+0.59 V would spread it over 0.23 V. Halving the step or moving the window
+changed the conversion by at most 0.04 dB.
+
+IF amplifier alone
+~~~~~~~~~~~~~~~~~~
+
+``benches/blocks/if_amplifier_tb.sp`` drives the cell from 1 kohm with 0.5 pF
+and loads it with 50 ohm through a bench DC block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current (mA)
+     - 6.32
+     - 5.95
+     - 4.31
+     - 8.24
+   * - Gain at 1 MHz, 100 MHz, 1 GHz (dB)
+     - 14.9
+     - 14.00, 14.29, 14.30
+     - 13.74, 13.99, 14.12
+     - 14.07, 14.42, 14.23
+   * - -3 dB corners
+     - 0.31 MHz, 4 to 6 GHz
+     - 0.278 MHz, 5.25 GHz
+     - 233 kHz, 4.75 GHz
+     - 329 kHz, 5.28 GHz
+   * - Worst output reflection, 1 MHz to 1 GHz (dB)
+     - -18
+     - -21.9
+     -
+     -
+   * - Output P1dB at 100 MHz, 1 GHz (dBm)
+     - +1.3
+     - +0.09, -0.84
+     -
+     -
+   * - Input noise at 100 MHz
+     - 4.4 nV/rtHz, 0.65 pA/rtHz
+     - 4.88 nV/rtHz, 0.94 pA/rtHz
+     -
+     -
+
+The noise densities come from two .noise runs with noiseless sources of 50
+ohm and 2 kohm, taken as uncorrelated. Input resistance is 61 kohm and
+input capacitance 36 fF. A step with 0.5 nH in series with the load
+overshoots by 0.5 percent.
+
+Input network
+~~~~~~~~~~~~~
+
+``tools/mixer_input_design.py`` solves the network on the switches' sampled
+input of the transient, in parallel with the damping branch that the thin
+oxide asked for (see below): 56.7 ohm with 37.2 fF at 24.1 GHz and 69.8 ohm
+with 28.8 fF at 79 GHz, with 2 fF of wiring. The trap (197.77 pH with
+82 fF) and the return coil (207.08 pH) sit at the switches' side, and one
+series capacitor of 222 fF matches both bands. The script predicts S11 of
+-14.9 and -13.9 dB at the worst of each band with the coils' Q of 15, and
+18.6 dB taken off the path from the switches to the LNA over 38.5 to
+40.5 GHz. ``benches/blocks/mixer_input_tb.sp`` with the kit's devices gave
+-14.8 dB in both bands and 19.7 dB at the trap's edge. The first network,
+solved on the review's estimates, had no solution for the transient's
+impedances.
+
+Thin oxide at ff_hot
+~~~~~~~~~~~~~~~~~~~~
+
+The benches oxide and oxide24 run the chain at ff_hot with -10 dBm at the
+active port and the LO at +6 dBm, and take the highest voltage between any
+two terminals of any sg13_lv device. Each step below is one run of both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 77 GHz mode (V)
+     - 24 GHz mode (V)
+     - Mixer gain at tt, 79 / 24.1 GHz (dB)
+   * - First cut: replica 120 uA, 2 pF LO coupling
+     - 1.216
+     - 1.426
+     - 4.27 / 13.28
+   * - 70 ohm damping at 24 GHz in the input network
+     - not run
+     - 1.306
+     - 3.90 / 8.96
+   * - Replica at 90 uA
+     - 1.165
+     - 1.277
+     - 3.61 / not run
+   * - LO coupling of 0.4 pF
+     - 1.137
+     - 1.174
+     - 3.19 / 7.72
+
+The chain in CI
+~~~~~~~~~~~~~~~
+
+The figures come from ``bash .ci/run`` with CI=true on a clean clone of
+commit 0366dd2, "Mixer cells listed in the sign-off's library, noise
+estimate's second figure named for the transient's conversion, conversion
+plot from make mixer-records" (2026-12-24, 05:09 to 05:23 UTC), with an
+empty HOME, on 8 cores and nothing else running. The 263 tests and the
+model's testbench passed, ``signoff run signoff/dasl_core.toml`` ended in
+SIGNOFF PASS (14 s) and ``signoff run signoff/dasl.toml`` in SIGNOFF OPEN
+(748 s) with nf_77g and chain_p1db_margin open, both pending, and the four
+planted circuit faults caught. The run exited 0 and printed 64.7 CPU
+minutes. Every LNA row gave the same figure as in the run of the noise
+work. The mixer's benches took 787 CPU seconds: chain77 346, chain24 117,
+oxide24 93, oxide 85, mixer24 69, mixer77 44 and the planted fault's rerun
+of mixer77 34. A run of the same benches on the commit before, while
+``make mixer-records`` ran beside it, gave the same values.csv and 99.5 CPU
+minutes, since every process ran slower on the shared cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Bench
+   * - mixer_gain_77g
+     - at least 2 dB
+     - 3.19 dB
+     - mixer77
+   * - mixer_gain_24g
+     - at least 2 dB
+     - 7.72 dB
+     - mixer24
+   * - chain_gain_77g
+     - at least 10 dB
+     - 21.33 dB
+     - chain77
+   * - chain_gain_24g
+     - at least 14 dB
+     - 27.14 dB
+     - chain24
+   * - mixer_match_77g
+     - at most -10 dB
+     - -21.94 dB
+     - mixer77
+   * - mixer_match_24g
+     - at most -10 dB
+     - -13.34 dB
+     - mixer24
+   * - lo_leak
+     - at most -40 dBm
+     - -53.48 dBm (2 f_LO)
+     - mixer77
+   * - lo_leak_24g
+     - at most -40 dBm
+     - -49.20 dBm (2 f_LO)
+     - mixer24
+   * - chain_p1db_margin
+     - at least -1 dB
+     - -7.80 dB, pending
+     - chain77
+   * - thin_oxide_peak (ff_hot)
+     - at most 1.2 V
+     - 1.137 V
+     - oxide
+   * - thin_oxide_peak_24g (ff_hot)
+     - at most 1.2 V
+     - 1.174 V
+     - oxide24
+   * - mixer_power
+     - at most 10 mW
+     - 9.11 mW
+     - mixer77
+
+chain77 steps the input through -40 (the small-signal reference), -30,
+-26, -22 and -18 dBm, 0.81 ns each with the last 0.5 ns fitted, and reads
+the LNA's output in the same runs. The chain's gain falls by 0.52, 1.75,
+3.43 and 6.47 dB at those levels, the LNA's own by 0.07, 0.20, 0.58 and
+1.81 dB, which puts the chain's input P1dB at -28.43 dBm and the LNA's at
+-20.63 dBm. In the LNA's own p1db bench, with the mixer input model as its
+load, the LNA's P1dB at tt is -20.04 dBm. The planted fault
+switch_pairs_same_phase (pair B on the same LO phases as pair A) raised
+the leakage at f_LO from -109.7 to -21.5 dBm and dropped the mixer's gain
+to -0.39 dB, and fails lo_leak.
+
+Records outside CI
+~~~~~~~~~~~~~~~~~~
+
+``make mixer-records`` (``MIXER_JOBS=3``) ran on commit "Chain compression
+levels that find both P1dBs, pending rows of the mixer, design review and
+failures of the mixer, README table of commands", all at tt, schematic for
+the mixer; the two noise benches were run again after the estimate's
+second figure was renamed. The table is ``build/mixer_records/table.md``,
+and the plot of conversion gain is the datasheet's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF (GHz)
+     - LO (GHz)
+     - Conversion gain (dB)
+     - Match (dB)
+     - Worst LO leakage (dBm)
+   * - 77.00
+     - 19.50 (RF below 4 f_LO)
+     - 3.65
+     - -21.16
+     - -53.48
+   * - 78.00
+     - 19.25
+     - 3.33
+     - -22.19
+     - -51.79
+   * - 79.00
+     - 19.50
+     - 3.19
+     - -21.94
+     - -53.48
+   * - 80.00
+     - 19.75
+     - 3.05
+     - -20.90
+     - -54.10
+   * - 81.00
+     - 20.00
+     - 2.89
+     - -19.57
+     - -53.21
+   * - 24.00
+     - 6.025 (RF below 4 f_LO)
+     - 7.76
+     - -13.51
+     - -49.09
+   * - 24.10
+     - 6.00
+     - 7.72
+     - -13.34
+     - -49.20
+   * - 24.25
+     - 6.0375
+     - 7.70
+     - -13.13
+     - -49.03
+
+With the LO 1 dB and 5 degrees out of balance (negative phase smaller and
+late), the leakage at f_LO rises from -109.7 to -40.21 dBm at 19.5 GHz,
+0.21 dB inside the -40 dBm that the row holds for a balanced LO, and the
+gain at 79 GHz falls to 2.60 dB; at 6 GHz the worst leakage is -50.15 dBm
+(2 f_LO) and the gain 6.87 dB.
+
+The compression sweep (bench chain_sweep, -40 dBm then -32 to -14 dBm in 2
+dB steps, 1094 CPU seconds) puts the chain's input P1dB at -27.43 dBm and
+the LNA's own at -19.97 dBm in the same runs, a margin of -7.45 dB, against
+-7.80 dB from CI's coarser levels.
+
+The noise estimate (benches mixer_noise77 and mixer_noise24, LO at +6 dBm,
+``tools/mixer_noise.py``) takes the switches' conductance over one LO
+period from two transients with the hold node held at +1 and -1 mV, the
+hold node's capacitance from its admittance at 1 GHz in the same runs, the
+input network's resistance at the switches' side from an AC run of the
+network with 50 ohm at its input, and the IF amplifier's input noise from a
+.noise run with a noiseless source of the hold node's resistance. A third
+set of switches, run from an ideal source at f_RF, gives the conversion
+that the transient measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - LO 19.5 GHz, RF 79 GHz
+     - LO 6 GHz, RF 24.1 GHz
+   * - Mean switch conductance (mS)
+     - 1.88
+     - 1.22
+   * - Share of the period above 10 percent of the peak conductance
+     - 0.77
+     - 0.64
+   * - Hold node capacitance (fF)
+     - 127
+     - 133
+   * - Network resistance at the switches (ohm)
+     - 27.0
+     - 31.0
+   * - IF amplifier's input noise from the hold node (nV per root Hz)
+     - 4.94
+     - 4.98
+   * - IF amplifier's share of the hold node's noise
+     - 0.73
+     - 0.64
+   * - DSB noise figure from the conductance model (dB)
+     - 27.3
+     - 29.3
+   * - Conversion of the ideal-source transient against the model (dB)
+     - -5.6
+     - +2.7
+   * - DSB noise figure with the transient's conversion (dB)
+     - 32.9
+     - 26.7
+
+The estimate does not count the input network's own loss, 0.7 dB at 79 GHz.
+At 24.1 GHz the damping branch takes 6.9 dB of the power, and the estimate
+treats its resistor as part of the source, so that figure is low by about as
+much. The thesis measured 12.5 dB for its mixer. The IF amplifier's input
+noise dominates (``doc/design_failures.rst``). The two runs took 118 and
+135 CPU seconds.
 
 Noise work and the drawn buffer
 -------------------------------
