@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
-BENCHES := sp24 sp77 noise24 noise77 idle decode large yield function startup p1db bias_loop model mixer77 mixer24 chain77 chain24 oxide oxide24
+BENCHES := sp24 sp77 noise24 noise77 idle decode large yield function startup p1db bias_loop model mixer77 mixer24 chain77 chain24 oxide oxide24 if_response
 
 .PHONY: all netlists test pytest signoff cpu-table results datasheet-plots datasheet-tables clean layout layout-png crossings noise-record load-design
 
