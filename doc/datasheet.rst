@@ -11,10 +11,9 @@ that port, with one IF port for both bands; its first cut is described at
 its own section below.
 
 Every figure on this page comes from the ``bash .ci/run`` of 2026-12-24
-05:09 to 05:23 UTC on a clean clone of commit 0366dd2 ("Mixer cells listed
-in the sign-off's library, noise estimate's second figure named for the
-transient's conversion, conversion plot from make mixer-records"), with an
-empty HOME, unless it names another run. Its LNA figures are the same as
+05:43 to 05:59 UTC on a clean clone of commit b2940ea ("IF amplifier
+response bench with its own row on the feedback's peaking; chain
+compression at three levels 6 dB apart"), with an empty HOME, unless it names another run. Its LNA figures are the same as
 those of the run of 02:15 UTC on commit "Buffer input bench loads the
 buffer with the retuned coils; its row's reason follows", from whose run
 folders the LNA's plots below were drawn. The drawn
@@ -285,7 +284,7 @@ f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
      - schematic mixer
    * - Chain input P1dB at 79 GHz minus the LNA's own (chain_p1db_margin)
      - at least -1 dB
-     - -7.80 dB (pending)
+     - -7.31 dB (pending)
      - extracted core and buffer, schematic mixer
    * - Highest thin-oxide voltage, 77 GHz mode, at ff_hot (thin_oxide_peak)
      - at most 1.2 V
@@ -295,6 +294,10 @@ f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
      - at most 1.2 V
      - 1.174 V
      - extracted core and buffer, schematic mixer
+   * - IF amplifier's closed-loop peaking, 1 MHz to 20 GHz (if_peaking)
+     - at most 1 dB
+     - 0.05 dB
+     - schematic mixer
    * - Mixer supply power with the LO running (mixer_power)
      - at most 10 mW
      - 9.11 mW
@@ -303,8 +306,8 @@ f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
      - none
      - 27.3 and 32.9 dB at 79 GHz, 29.3 and 26.7 dB at 24.1 GHz (two estimates each)
      - estimate from the schematic mixer
-The chain's input P1dB at 79 GHz is -28.43 dBm, 7.80 dB under the LNA's own
-in the same run, so the mixer compresses first and the row
+The chain's input P1dB at 79 GHz is -28.62 dBm, 7.31 dB under the LNA's own
+in the same run (levels 6 dB apart; the 2 dB sweep gives -7.45 dB), so the mixer compresses first and the row
 chain_p1db_margin is pending. The LNA's output near its P1dB swings the
 switches' input by more than the gates' overdrive, about 0.1 V, and the LO
 swing that would widen it is bounded by the thin oxide. Conversion across

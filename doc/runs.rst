@@ -168,20 +168,22 @@ The chain in CI
 ~~~~~~~~~~~~~~~
 
 The figures come from ``bash .ci/run`` with CI=true on a clean clone of
-commit 0366dd2, "Mixer cells listed in the sign-off's library, noise
-estimate's second figure named for the transient's conversion, conversion
-plot from make mixer-records" (2026-12-24, 05:09 to 05:23 UTC), with an
-empty HOME, on 8 cores and nothing else running. The 263 tests and the
-model's testbench passed, ``signoff run signoff/dasl_core.toml`` ended in
-SIGNOFF PASS (14 s) and ``signoff run signoff/dasl.toml`` in SIGNOFF OPEN
-(748 s) with nf_77g and chain_p1db_margin open, both pending, and the four
-planted circuit faults caught. The run exited 0 and printed 64.7 CPU
-minutes. Every LNA row gave the same figure as in the run of the noise
-work. The mixer's benches took 787 CPU seconds: chain77 346, chain24 117,
-oxide24 93, oxide 85, mixer24 69, mixer77 44 and the planted fault's rerun
-of mixer77 34. A run of the same benches on the commit before, while
-``make mixer-records`` ran beside it, gave the same values.csv and 99.5 CPU
-minutes, since every process ran slower on the shared cores.
+commit b2940ea, "IF amplifier response bench with its own row on the
+feedback's peaking; chain compression at three levels 6 dB apart"
+(2026-12-24, 05:43 to 05:59 UTC), with an empty HOME, on 8 cores and
+nothing else running. The 263 tests and the model's testbench passed,
+``signoff run signoff/dasl_core.toml`` ended in SIGNOFF PASS (16 s) and
+``signoff run signoff/dasl.toml`` in SIGNOFF OPEN (808 s) with nf_77g and
+chain_p1db_margin open, both pending, and the four planted circuit faults
+caught. The run exited 0 and printed 77.5 CPU minutes. Every LNA row gave
+the same figure as in the run of the noise work. The mixer's benches took
+860 CPU seconds: chain77 334, chain24 146, oxide24 125, oxide 93, mixer24
+80, mixer77 44, if_response 8 and the planted fault's rerun of mixer77 31.
+Two earlier clean-clone runs of the same benches with chain77 at four
+levels (commits 568ddc2 and 0366dd2) gave the same figures for every other
+row and printed 99.5 CPU minutes, with ``make mixer-records`` running beside
+it, and 64.7 and 79.3 CPU minutes alone: the same benches vary by about a
+fifth in CPU time from run to run on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +226,7 @@ minutes, since every process ran slower on the shared cores.
      - mixer24
    * - chain_p1db_margin
      - at least -1 dB
-     - -7.80 dB, pending
+     - -7.31 dB, pending
      - chain77
    * - thin_oxide_peak (ff_hot)
      - at most 1.2 V
@@ -234,21 +236,37 @@ minutes, since every process ran slower on the shared cores.
      - at most 1.2 V
      - 1.174 V
      - oxide24
+   * - if_peaking
+     - at most 1 dB
+     - 0.05 dB
+     - if_response
    * - mixer_power
      - at most 10 mW
      - 9.11 mW
      - mixer77
 
-chain77 steps the input through -40 (the small-signal reference), -30,
--26, -22 and -18 dBm, 0.81 ns each with the last 0.5 ns fitted, and reads
-the LNA's output in the same runs. The chain's gain falls by 0.52, 1.75,
-3.43 and 6.47 dB at those levels, the LNA's own by 0.07, 0.20, 0.58 and
-1.81 dB, which puts the chain's input P1dB at -28.43 dBm and the LNA's at
--20.63 dBm. In the LNA's own p1db bench, with the mixer input model as its
-load, the LNA's P1dB at tt is -20.04 dBm. The planted fault
-switch_pairs_same_phase (pair B on the same LO phases as pair A) raised
-the leakage at f_LO from -109.7 to -21.5 dBm and dropped the mixer's gain
-to -0.39 dB, and fails lo_leak.
+chain77 steps the input through -40 (the small-signal reference), -30, -24
+and -18 dBm, 0.81 ns each with the last 0.5 ns fitted, and reads the LNA's
+output in the same runs. The chain's gain falls by 0.52, 2.60 and 7.48 dB
+at those levels, the LNA's own by 0.06, 0.33 and 1.83 dB, which puts the
+chain's input P1dB at -28.62 dBm and the LNA's at -21.31 dBm, a margin of
+-7.31 dB. With levels 4 dB apart (-30 to -18 dBm) the same bench gave
+-28.43 and -20.63 dBm, and the sweep below gives -27.43 and -19.97 dBm, so
+the coarse levels put both points low by up to 1.3 dB and the margin within
+0.5 dB. In the LNA's own p1db bench, with the mixer input model as its load,
+the LNA's P1dB at tt is -20.04 dBm.
+
+if_response drives the IF amplifier from the hold node's 530 ohm and 130 fF
+(bench mixer_noise77) into 50 ohm through the board's DC block, from its
+operating point after the supply ramp. Its gain is 12.85, 14.30 and 14.35
+dB at 1 MHz, 100 MHz and 1 GHz, its corners 0.66 MHz (with the 3 nF block)
+and 5.22 GHz, its closed-loop peaking 0.05 dB, which shows the shunt
+feedback with a wide phase margin, and its output reflection at most
+-21.1 dB from 1 MHz to 1 GHz.
+
+The planted fault switch_pairs_same_phase (pair B on the same LO phases as
+pair A) raised the leakage at f_LO from -109.7 to -21.5 dBm and dropped the
+mixer's gain to -0.39 dB, and fails lo_leak.
 
 Records outside CI
 ~~~~~~~~~~~~~~~~~~
@@ -318,7 +336,7 @@ gain at 79 GHz falls to 2.60 dB; at 6 GHz the worst leakage is -50.15 dBm
 The compression sweep (bench chain_sweep, -40 dBm then -32 to -14 dBm in 2
 dB steps, 1094 CPU seconds) puts the chain's input P1dB at -27.43 dBm and
 the LNA's own at -19.97 dBm in the same runs, a margin of -7.45 dB, against
--7.80 dB from CI's coarser levels.
+-7.31 dB from CI's coarser levels.
 
 The noise estimate (benches mixer_noise77 and mixer_noise24, LO at +6 dBm,
 ``tools/mixer_noise.py``) takes the switches' conductance over one LO
