@@ -68,7 +68,7 @@ C {lab_pin.sym} 2020 1170 0 1 {name=l29 lab=bias}
 C {lab_pin.sym} 1980 1200 0 0 {name=l30 lab=bias}
 C {lab_pin.sym} 2020 1230 0 1 {name=l31 lab=gnd}
 C {lab_pin.sym} 2020 1200 0 1 {name=l32 lab=gnd}
-T {one switch finger as a diode at 90 uA, so that the gates sit a fixed step above the switches' own threshold (0.59 V at tt)} 2060 1190 0 0 0.2 0.2 {}
+T {one switch finger as a diode at 90 uA, so that the gates sit a fixed step above the switches' own threshold} 2060 1190 0 0 0.2 0.2 {}
 T {replica current from pbias} 0 1360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=Msample model=sg13_hv_pmos spiceprefix=X m=1 w=20u l=1u ng=4}
 C {lab_pin.sym} 20 1410 0 1 {name=l33 lab=vcc}

@@ -201,7 +201,7 @@ at a quarter of the RF. Two sg13_lv_nmos switches in series carry the RF to
 a hold capacitor, their gates on the two phases of a differential LO around
 a common bias, so both conduct only near the crossings, twice per LO
 period. The hold node samples the RF at 2 f_LO, and the second harmonic of
-that sampling converts the RF to |f_RF - 4 f_LO|. A second pair with its LO
+that sampling converts the RF to ``|f_RF - 4 f_LO|``. A second pair with its LO
 phases exchanged cancels the odd LO harmonics at the input. The gates are
 biased from a replica switch, one switch finger as a diode at 90 uA from the
 PTAT line, so that the window follows the switches' own threshold, and each
@@ -306,9 +306,14 @@ f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
      - none
      - 27.3 and 32.9 dB at 79 GHz, 29.3 and 26.7 dB at 24.1 GHz (two estimates each)
      - estimate from the schematic mixer
-The chain's input P1dB at 79 GHz is -28.62 dBm, 7.31 dB under the LNA's own
-in the same run (levels 6 dB apart; the 2 dB sweep gives -7.45 dB), so the mixer compresses first and the row
-chain_p1db_margin is pending. The LNA's output near its P1dB swings the
+
+The chain's input P1dB at 79 GHz is -28.62 dBm, 7.31 dB under the LNA's
+own in the same run (levels 6 dB apart; the 2 dB sweep gives -7.45 dB), so
+the mixer compresses first and the row chain_p1db_margin is pending. The
+thin-oxide rows are judged at ff_hot, as planned, and met there; run at tt
+(``make results``) the same benches give 1.247 V in the 77 GHz mode and
+1.318 V in the 24 GHz mode, over the 1.2 V rating, so the largest input is
+not yet safe for the switches at every corner (pending). The LNA's output near its P1dB swings the
 switches' input by more than the gates' overdrive, about 0.1 V, and the LO
 swing that would widen it is bounded by the thin oxide. Conversion across
 each band and the chain's compression sweep come from ``make

@@ -774,3 +774,18 @@ mixer would add about 5 dB to the chain's noise figure at tt. A quieter
 input stage (less emitter degeneration at more current, with the gain set
 again by the feedback resistor) is the lever; the first cut keeps the
 amplifier as it is, since no row holds the mixer's noise.
+
+Mixer: the thin oxide's worst corner is not ff_hot
+--------------------------------------------------
+
+The plan puts the thin oxide's stress case at ff_hot, 1.65 V and the
+largest LO, where the gates swing highest. With the LNA driven at -10 dBm
+the switches' input adds its own swing, and ``make results`` ran the oxide
+benches at tt as well: 1.247 V in the 77 GHz mode and 1.318 V in the
+24 GHz mode, against 1.137 and 1.174 V at ff_hot. At tt the replica puts the
+gates about 50 mV higher than at ff_hot, since the threshold is higher, and
+the LNA's largest output is larger. The rows stay at ff_hot as planned and
+are met there; the figures at tt are on the pending list, and the rows must
+hold at every corner once the mixer's corners are built. Less gate swing
+(a lower termination) or less swing at the switches' input would cost
+conversion at 79 GHz, which has 1.2 dB to spare at tt.

@@ -449,7 +449,8 @@ at tt unless it says otherwise (``doc/runs.rst``, "The mixer's first cut").
        as well, so the replica runs at 90 uA and the LO coupling is 0.4 pF,
        which lowers the gate swing at 6 GHz only.
      - rows thin_oxide_peak and thin_oxide_peak_24g (benches oxide and
-       oxide24 at ff_hot, the chain with -10 dBm at its input)
+       oxide24 at ff_hot, the chain with -10 dBm at its input); at tt the
+       same benches exceed 1.2 V, which is pending
    * - 31
      - The phase exchange cancels only the odd LO harmonics; the second one
        puts about -36 dBm at 39.5 GHz on the LNA output, and an imbalanced LO

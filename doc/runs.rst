@@ -164,6 +164,13 @@ two terminals of any sg13_lv device. Each step below is one run of both.
      - 1.174
      - 3.19 / 7.72
 
+The same benches at tt, run by ``make results`` in a clean clone of commit
+6152790, give 1.247 V in the 77 GHz mode and 1.318 V in the 24 GHz
+mode. The gates' bias is higher there than at ff_hot and the LNA's largest
+output larger, so ff_hot, where the plan put the stress case, is not the
+worst corner once the RF swing counts. The rows stay at ff_hot and are met
+there; the figures at tt are on the pending list.
+
 The chain in CI
 ~~~~~~~~~~~~~~~
 
@@ -388,6 +395,44 @@ treats its resistor as part of the source, so that figure is low by about as
 much. The thesis measured 12.5 dB for its mixer. The IF amplifier's input
 noise dominates (``doc/design_failures.rst``). The two runs took 118 and
 135 CPU seconds.
+
+The README's commands
+~~~~~~~~~~~~~~~~~~~~~
+
+Each command of the README's tables ran once on commit 6152790 ("Records
+name the clean-clone CI run of the IF response bench; chain margin at three
+levels in the pending list, README and datasheet"), in fresh clones with
+an empty HOME, as a new user runs them, three clones side by side:
+
+- ``bash .ci/run`` with CI=true: exit 0, 263 tests, dasl_core SIGNOFF PASS,
+  dasl SIGNOFF OPEN with nf_77g and chain_p1db_margin, both pending, four of
+  four planted circuit faults caught, and a values.csv identical to that of
+  the run above. It printed 88.9 CPU minutes, since the commands below ran
+  beside it on the same cores; the run above, alone, printed 77.5.
+- ``make -j4 results``: exit 0, every bench with rows at tt, the LNA's
+  figures as in CI and the mixer's as in the table above. The oxide
+  benches, whose rows are judged at ff_hot, ran at tt too and gave 1.247 V
+  and 1.318 V (see the thin oxide above).
+- ``make mixer-records``: exit 0, every figure of the records below the
+  same (the chain sweep's margin -7.45 dB), and the same conversion plot,
+  byte for byte.
+- ``make -j4 load-design``: exit 0, the load as drawn, predicted worst S21
+  15.44 dB at 24 GHz and 10.17 dB over 77 to 81 GHz, as before.
+- ``make noise-record``: exit 0, the breakdown by device group as before.
+- ``make touchstone``: exit 0, eight files read back, each giving its
+  bench's figures (for example s21_min_db 17.459 at tt and 9.885 at ss_hot
+  in the 77 GHz mode).
+- ``make crossings``: exit 0, as before: every figure met except
+  power_77mode at ff_hot_lv (21.04 mW), a row the specification states at
+  tt.
+- ``make p1db-sweep``: exit 0, input P1dB -20.22, -20.15, -15.75 and
+  -22.22 dBm at tt, ss_cold, ss_hot and ff_hot, the same as the last sweep.
+- ``make model-test``: exit 0, every check passed.
+- ``make layout-png``: exit 0, the same picture.
+- ``make datasheet-tables`` and ``make datasheet-plots`` in the clone of
+  the CI run: exit 0; the tables are those committed, the S-parameter and
+  noise plots came out byte for byte the same, and the compression plot,
+  drawn from the new sweep, shows the same figures.
 
 Noise work and the drawn buffer
 -------------------------------

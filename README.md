@@ -97,7 +97,7 @@ The receive chain's own rows, from the same run, are judged at tt in this first 
 | thin_oxide_peak_24g (own) | ≤ 1.2 |  | 1.174 | V | met |
 | mixer_power (own) | ≤ 10 | 9.11 |  | mW | met |
 
-The chain compresses first: its input P1dB at 79 GHz is -28.62 dBm against the LNA's own -21.31 dBm in the same run (levels 6 dB apart; the 2 dB sweep of `make mixer-records` gives -27.43 and -19.97 dBm), because the LNA's output swings the switches' input by more than the gates' overdrive, and the thin oxide bounds the LO swing that would widen it. The mixer's planted fault, pair B of the tandem switch on the same LO phases as pair A, fails lo_leak (-21.5 dBm at f_LO). The mixer's DSB noise figure is an estimate from the switches' conductance over the LO period (`make mixer-records`): 27.3 to 32.9 dB at 79 GHz, dominated by the IF amplifier's input noise. The mixer's corners, its layout and its block in the model are still to come (`signoff/pending`).
+The chain compresses first: its input P1dB at 79 GHz is -28.62 dBm against the LNA's own -21.31 dBm in the same run (levels 6 dB apart; the 2 dB sweep of `make mixer-records` gives -27.43 and -19.97 dBm), because the LNA's output swings the switches' input by more than the gates' overdrive, and the thin oxide bounds the LO swing that would widen it. The thin-oxide rows are met at ff_hot, where they are judged, but `make results` gives 1.247 V (77 GHz mode) and 1.318 V (24 GHz mode) at tt with the largest input, over the 1.2 V rating, which is on the pending list. The mixer's planted fault, pair B of the tandem switch on the same LO phases as pair A, fails lo_leak (-21.5 dBm at f_LO). The mixer's DSB noise figure is an estimate from the switches' conductance over the LO period (`make mixer-records`): 27.3 to 32.9 dB at 79 GHz, dominated by the IF amplifier's input noise. The mixer's corners, its layout and its block in the model are still to come (`signoff/pending`).
 
 ## Running it
 
