@@ -434,6 +434,17 @@ an empty HOME, as a new user runs them, three clones side by side:
   noise plots came out byte for byte the same, and the compression plot,
   drawn from the new sweep, shows the same figures.
 
+A last ``bash .ci/run`` with CI=true on a clean clone of commit 0f61e89
+("Records of the README's commands from clean clones; the thin oxide over
+its rating at tt with the largest input, on the pending list"), alone on the
+machine (06:42 to 06:59 UTC), exited 0 with the same values.csv, 263 tests,
+dasl_core SIGNOFF PASS, dasl SIGNOFF OPEN with nf_77g and chain_p1db_margin,
+both pending, and four of four faults caught. It printed 83.3 CPU minutes,
+the mixer's benches 824 CPU seconds of them. The four runs alone of these
+benches printed 64.7, 79.3, 77.5 and 83.3 CPU minutes, so the whole run
+sits close to the 90 minutes that CI is held to, and the mixer's corners
+must come with cuts.
+
 Noise work and the drawn buffer
 -------------------------------
 

@@ -77,7 +77,7 @@ Every figure below comes from the `bash .ci/run` of 2026-12-24 05:43 to 05:59 UT
 | core_load_cap (own, core alone) | ≤ 66.95 | 59.1 | 62.8 | 66.1 | 56.0 | fF | met |
 | buffer_input_cap (own, buffer alone) | ≤ 59.0 | 55.7 | 58.1 | 57.0 | 52.7 | fF | met |
 
-The five planted circuit and layout faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, C1 of the shared load drawn 10.52 um long instead of 20.52 um fails s21_77g at ss_hot, and the mixer's fault is below. nf_77g stays pending at ss_hot only: the noise budget in `doc/runs.rst` and three recorded attempts (cascode77 with one common-base unit per input unit, the cascode units stacked over the input units, the output buffer drawn with the load centred again) took it from 9.41 to 8.72 dB, and show that the input stage, its cascode and the coils alone leave too little of the 7 dB for the buffer, whose own input loss keeps the load resistance under 74 ohm at ss_hot. The least S21 of the 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz. The signoff run of the whole IP took 808 s of wall time on 8 cores and the whole of `.ci/run` 1034 s, which printed 77.5 CPU minutes, within the 90 CPU minutes that CI is held to; the mixer's benches took 14.3 of them. The same benches vary by about a fifth in CPU time from run to run on this machine (64.7 and 79.3 CPU minutes for two earlier runs of nearly the same benches). Spread over two cores that is about 40 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 14.4 to 17.7 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the noise budget and its attempts, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
+The five planted circuit and layout faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, C1 of the shared load drawn 10.52 um long instead of 20.52 um fails s21_77g at ss_hot, and the mixer's fault is below. nf_77g stays pending at ss_hot only: the noise budget in `doc/runs.rst` and three recorded attempts (cascode77 with one common-base unit per input unit, the cascode units stacked over the input units, the output buffer drawn with the load centred again) took it from 9.41 to 8.72 dB, and show that the input stage, its cascode and the coils alone leave too little of the 7 dB for the buffer, whose own input loss keeps the load resistance under 74 ohm at ss_hot. The least S21 of the 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz. The signoff run of the whole IP took 808 s of wall time on 8 cores and the whole of `.ci/run` 1034 s, which printed 77.5 CPU minutes, within the 90 CPU minutes that CI is held to; the mixer's benches took 14.3 of them. The same benches vary by about a fifth in CPU time from run to run on this machine: the four clean-clone runs of them alone printed 64.7, 79.3, 77.5 and 83.3 CPU minutes, close to the budget. Spread over two cores that is about 40 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 14.4 to 17.7 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the noise budget and its attempts, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
 
 The receive chain's own rows, from the same run, are judged at tt in this first cut (the thin oxide at ff_hot); the mixer is simulated from its schematic and, in the chain benches, the core and buffer from their extracted layout. Each gain is the difference of two paced transients with opposite RF phase, with the LO at +6 dBm through 100 ohm, IF 1 GHz at 79 GHz and 100 MHz at 24.1 GHz.
 
@@ -132,7 +132,7 @@ Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 | cells/ | xschem leaf cells: cascode24, cascode77, bias_switch, band_decode, ptat_bias, dual_band_load, output_buffer, and the mixer's mixer_input, tandem_switch and if_amplifier |
 | layout/ | the Magic script that draws the core (cascode24, cascode77, bias_switch, output_buffer) |
 | spice/ | hand-written levels above them (dasl_core, dasl, and dasl_rx with the mixer), the coil model and the mixer input model that the LNA's own benches keep |
-| benches/ | ngspice decks of every row of the specification, the load probe, the PTAT loop gain, and the crossing corners |
+| benches/ | ngspice decks of every row of the specification, the load probe, the PTAT loop gain, the crossing corners, and the mixer and receive chain with the mixer's records (`mixer_sweeps.toml`); block benches of single cells in `benches/blocks` |
 | model/ | the real-number SystemVerilog model, its self-checking testbench and the tone sweep that the model bench runs |
 | tools/ | the two-port check, the reader of a sign-off run folder, the bench CPU figure and table, the load design, the PTAT loop gain, the model bench, the second pass of the AC benches, the noise breakdown, the compression table, the Touchstone writer, the layout picture, the results, crossing and datasheet tables and the datasheet plots, and for the mixer the input network's design, the conversion measurement of two transients, the noise estimate and the records' table |
 | signoff/ | the sign-off configurations of the whole IP and of the drawn core, the copy of the locked limits and the pending list |
