@@ -2,18 +2,19 @@
 """Table of the mixer records (make mixer-records) and the datasheet's plot of
 conversion gain across both bands.
 
-Every run folder under the records folder holds run.sp and run.log; the
-figures are the log's "name = number" lines, and the RF frequency of a run
-is the last .param f_rf of its deck.
+Every folder under the records folder is the output of one signoff sim;
+each of its runs holds run.sp and run.log, whose figures signoff_run reads,
+and the RF frequency of a run is the last .param f_rf of its deck.
 """
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([A-Za-z_][\w]*) = (\S+)\s*$")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_run  # noqa: E402
+
 PARAM = re.compile(r"^\.param\b.*?\bf_rf\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", re.M)
 SCALE = {"": 1.0, "g": 1e9, "meg": 1e6, "k": 1e3}
 WANTED = ["conversion_gain_db", "match_db", "lo_leak_dbm", "mixer_power_mw", "ip1db_dbm", "stage_ip1db_dbm",
@@ -23,18 +24,6 @@ WANTED = ["conversion_gain_db", "match_db", "lo_leak_dbm", "mixer_power_mw", "ip
 
 class RecordError(Exception):
     pass
-
-
-def figures(log_text):
-    found = {}
-    for line in log_text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return found
 
 
 def rf_frequency(deck_text):
@@ -51,12 +40,15 @@ def rf_frequency(deck_text):
 def runs(folder):
     """(bench, where, f_rf, figures) of every run folder, in path order."""
     found = []
-    for log in sorted(Path(folder).glob("*/spec/*/*/run.log")):
-        deck = log.with_name("run.sp")
-        if not deck.is_file():
-            raise RecordError(f"{log.parent} has no run.sp")
-        found.append((log.parent.parent.name, log.parent.name, rf_frequency(deck.read_text()),
-                      figures(log.read_text())))
+    try:
+        for sim in sorted(path for path in Path(folder).glob("*") if (path / "spec").is_dir()):
+            for _, bench, where, log in signoff_run.bench_runs(sim):
+                deck = log.with_name("run.sp")
+                if not deck.is_file():
+                    raise RecordError(f"{log.parent} has no run.sp")
+                found.append((bench, where, rf_frequency(deck.read_text()), signoff_run.log_figures(log)))
+    except signoff_run.RunError as error:
+        raise RecordError(str(error))
     if not found:
         raise RecordError(f"no run folders under {folder}")
     return found
