@@ -70,12 +70,13 @@ def branches(v, freqs, q=None):
 
 
 def out_impedance(v, load, freqs, q=None, trap=True):
-    np.seterr(divide="ignore", invalid="ignore")
-    z_trap, _ = branches(v, freqs, q)
-    admittance = load_admittance(load, freqs) + 1.0 / coil_impedance(v["lout"], freqs, q)
-    if trap:
-        admittance = admittance + 1.0 / z_trap
-    return 1.0 / admittance
+    # A lossless trap is a short at its centre, which the lossless notch search hits
+    with np.errstate(divide="ignore", invalid="ignore"):
+        z_trap, _ = branches(v, freqs, q)
+        admittance = load_admittance(load, freqs) + 1.0 / coil_impedance(v["lout"], freqs, q)
+        if trap:
+            admittance = admittance + 1.0 / z_trap
+        return 1.0 / admittance
 
 
 def input_impedance(v, load, freqs, q=None, trap=True):
@@ -92,7 +93,7 @@ def insertion_loss_db(v, load, freqs, q=None):
     """Available power of a 1 V source in Z0 over the power into the switches' R."""
     z_in = input_impedance(v, load, freqs, q)
     z_out = out_impedance(v, load, freqs, q)
-    v_out = z_in / (Z0 + z_in) * z_out / z_in
+    v_out = z_out / (Z0 + z_in)
     delivered = np.abs(v_out) ** 2 / (2 * load[0])
     return 10 * np.log10((1.0 / (8 * Z0)) / delivered)
 
@@ -102,8 +103,9 @@ def transfer_db(v, load, freqs, q=None, trap=True):
     _, z_series = branches(v, freqs, q)
     z_out = out_impedance(v, load, freqs, q, trap)
     z_back = z_series + Z0
-    v_out = 1e-3 * z_out * z_back / (z_out + z_back)
-    v_in = v_out * Z0 / z_back
+    with np.errstate(divide="ignore", invalid="ignore"):
+        v_out = 1e-3 * z_out * z_back / (z_out + z_back)
+        v_in = v_out * Z0 / z_back
     return 20 * np.log10(np.maximum(np.abs(v_in), 1e-15))
 
 
