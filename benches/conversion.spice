@@ -3,8 +3,9 @@
 * measured, for example:
 * .param f_rf=79g f_lo=19.5g lo_dbm=6 band=1
 * .param reference_dbm=-30 first_dbm=-24 step_db=2 levels=0
-* .param tsettle=0.6n window=1n measure_port=1 measure_stage=0 measure_oxide=0
-* and connects the source's node port to the RF input.
+* .param tsettle=0.6n window=1n measure_port=1 measure_oxide=0
+* and connects the source's node port to the RF input. measure_port=1 is the
+* mixer alone from the port's source; 0 is the chain, whose LNA output is read.
 
 .param f_if={abs(f_rf - 4*f_lo)}
 .param ramp=1 tone=0 lo_on=0
@@ -22,7 +23,6 @@
 .csparam tsettle={tsettle}
 .csparam window={window}
 .csparam measure_port={measure_port}
-.csparam measure_stage={measure_stage}
 .csparam measure_oxide={measure_oxide}
 
 * Supply ramp from zero for the settling run, steady supply for the tone runs
@@ -182,7 +182,7 @@ if $?rx_tone
       let gate_p = v({$oxide_at}.xswitch.gate_p)
       let gate_n = v({$oxide_at}.xswitch.gate_n)
       let bias = v({$oxide_at}.xswitch.bias)
-      let peaks = vector(20)
+      let peaks = vector(19)
       let peaks[0] = vecmax(abs(gate_p - rf))
       let peaks[1] = vecmax(abs(gate_p - mid_a))
       let peaks[2] = vecmax(abs(mid_a - rf))
@@ -202,7 +202,6 @@ if $?rx_tone
       let peaks[16] = vecmax(abs(mid_b))
       let peaks[17] = vecmax(abs(hold))
       let peaks[18] = vecmax(abs(bias))
-      let peaks[19] = 0
       let peak = vecmax(peaks)
       echo "peak_v = $&peak"
     end
@@ -210,11 +209,7 @@ if $?rx_tone
     if measure_port
       wrdata tone{$run}.dat v(ifload) v(port) i(vport)
     else
-      if measure_stage
-        wrdata tone{$run}.dat v(ifload) v(xdut.rfout)
-      else
-        wrdata tone{$run}.dat v(ifload)
-      end
+      wrdata tone{$run}.dat v(ifload) v(xdut.rfout)
     end
   end
 
