@@ -1,6 +1,8 @@
-// Tone sweep of the DASL model for the model bench: tones.txt in, model_s21.txt out.
-// Each driven instance has an undriven twin with the same seed, whose output
-// is subtracted, so the gain is read free of the model's noise.
+// Tone sweep of the DASL model for the model bench: tones.txt in, model_s21.txt
+// out, and in model_parameters.txt the fitted parameters as the model holds
+// them, overridden or its defaults. Each driven instance has an undriven twin
+// with the same seed, whose output is subtracted, so the gain is read free of
+// the model's noise.
 
 `timescale 1fs / 1fs
 `include "dasl_params.svh"
@@ -34,7 +36,7 @@ module dasl_sweep;
     .band_sel(band_77), .pd(1'b0));
 
   initial begin
-    integer tones, gains, band, count, settle_count, window_count, cycles;
+    integer tones, gains, parameters, band, count, settle_count, window_count, cycles;
     real frequency, amplitude, phase, output_sample, sine, cosine, gain;
 
     in24 = 0.0;
@@ -42,6 +44,21 @@ module dasl_sweep;
     tones = $fopen("tones.txt", "r");
     gains = $fopen("model_s21.txt", "w");
     if (tones == 0 || gains == 0) $fatal(1, "dasl_sweep: cannot open tones.txt or model_s21.txt");
+
+    parameters = $fopen("model_parameters.txt", "w");
+    if (parameters == 0) $fatal(1, "dasl_sweep: cannot open model_parameters.txt");
+    $fwrite(parameters, "f0_77_ghz %.9e\n", mode77.f0_77_ghz);
+    $fwrite(parameters, "gain_77_db %.9e\n", mode77.gain_77_db);
+    $fwrite(parameters, "q_77 %.9e\n", mode77.q_77);
+    $fwrite(parameters, "nf_77_db %.9e\n", mode77.nf_77_db);
+    $fwrite(parameters, "f0_24_ghz %.9e\n", mode77.f0_24_ghz);
+    $fwrite(parameters, "gain_24_db %.9e\n", mode77.gain_24_db);
+    $fwrite(parameters, "q_24 %.9e\n", mode77.q_24);
+    $fwrite(parameters, "nf_24_db %.9e\n", mode77.nf_24_db);
+    $fwrite(parameters, "ip1db_dbm %.9e\n", mode77.ip1db_dbm);
+    $fwrite(parameters, "tau_band_ns %.9e\n", mode77.tau_band_ns);
+    $fwrite(parameters, "tau_pd_ns %.9e\n", mode77.tau_pd_ns);
+    $fclose(parameters);
 
     // Inputs change half a step after the model samples them
     #(STEP_FS / 2);

@@ -181,3 +181,60 @@ def test_read_model_gains_refuses_garbled(tmp_path, text):
 def test_figures_reads_name_value_lines():
     log = "note: something\nip1db_dbm = -17.25\nstep77_ps = 0.39\ngarbled = x\n"
     assert model_bench.figures(log) == {"ip1db_dbm": -17.25, "step77_ps": 0.39}
+
+
+PARAMETERS = {"f0_77_ghz": 80.78, "gain_77_db": 18.67, "q_77": 5.887, "nf_77_db": 5.848,
+              "f0_24_ghz": 25.52, "gain_24_db": 19.93, "q_24": 5.466, "nf_24_db": 3.026,
+              "ip1db_dbm": -20.04, "tau_band_ns": 17.39, "tau_pd_ns": 154.5}
+
+
+def test_read_model_parameters_gives_every_fitted_parameter(tmp_path):
+    path = tmp_path / "model_parameters.txt"
+    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in PARAMETERS.items()))
+    held = model_bench.read_model_parameters(path)
+    assert list(held) == model_bench.FITTED
+    assert all(math.isclose(held[name], value) for name, value in PARAMETERS.items())
+
+
+@pytest.mark.parametrize("change", ["drop", "twice", "unknown", "nan", "word", "extra"])
+def test_read_model_parameters_refuses_garbled(tmp_path, change):
+    lines = [f"{name} {value:.9e}" for name, value in PARAMETERS.items()]
+    if change == "drop":
+        lines.pop(3)
+    elif change == "twice":
+        lines.append(lines[0])
+    elif change == "unknown":
+        lines.append("rapp_p 2.0")
+    elif change == "nan":
+        lines[0] = "f0_77_ghz nan"
+    elif change == "word":
+        lines[0] = "f0_77_ghz high"
+    else:
+        lines[0] += " 1"
+    path = tmp_path / "model_parameters.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError):
+        model_bench.read_model_parameters(path)
+
+
+def test_read_model_parameters_refuses_missing_file(tmp_path):
+    with pytest.raises(BenchError):
+        model_bench.read_model_parameters(tmp_path / "none.txt")
+
+
+def test_defaults_against_fit_takes_each_band_and_the_worst_level():
+    defaults = dict(PARAMETERS, nf_77_db=6.62, ip1db_dbm=-19.72, tau_band_ns=16.1)
+    fit_gains = np.array([18.0, 18.5, 19.0, 19.5, 19.9])
+    default_gains = fit_gains + np.array([-0.4, 0.2, 0.1, 3.3, -3.45])
+    figures = model_bench.defaults_against_fit(PARAMETERS, defaults, fit_gains, default_gains, 3)
+    assert math.isclose(figures["default_gain_gap_77g_db"], 0.4)
+    assert math.isclose(figures["default_gain_gap_24g_db"], 3.45)
+    assert math.isclose(figures["default_gain_gap_db"], 3.45)
+    assert math.isclose(figures["default_level_gap_db"], 6.62 - 5.848)
+    assert math.isclose(figures["default_tau_gap_pct"], 100 * (1 - 16.1 / 17.39))
+
+
+def test_defaults_equal_to_the_fit_give_no_gap():
+    gains = np.array([18.0, 18.5, 19.9])
+    figures = model_bench.defaults_against_fit(PARAMETERS, dict(PARAMETERS), gains, gains.copy(), 2)
+    assert all(value == 0 for value in figures.values())
