@@ -393,7 +393,10 @@ and those of the 24 GHz band are fitted to 11 points from 23 to 25.5 GHz and
 checked over 24.00 to 24.25 GHz. The noise figure is the largest over each
 band, the input P1dB comes from the same compression deck as the p1db
 bench, and tau is the 2 percent settling time of the active input device's
-current divided by ln 50. The model's defaults are the tt column.
+current divided by ln 50. The model's defaults are the tt column, to its
+four significant digits. At tt the bench runs the model again with its
+defaults at the same tones, and the rows model_defaults_gain,
+model_defaults_level and model_defaults_settling hold them to that fit.
 
 .. include:: datasheet_model.rst
 

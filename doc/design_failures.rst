@@ -789,3 +789,20 @@ are met there; the figures at tt are on the pending list, and the rows must
 hold at every corner once the mixer's corners are built. Less gate swing
 (a lower termination) or less swing at the switches' input would cost
 conversion at 79 GHz, which has 1.2 dB to spare at tt.
+
+Model: the defaults were an earlier cut's
+-----------------------------------------
+
+The datasheet said that the model's defaults are the tt column, but
+``model/dasl.sv`` kept the parameters of an earlier cut. Nothing in CI read
+them: the model bench passes its fit as overrides, and the model's
+testbench checks the model against its own parameters, whatever they are.
+The model bench now runs the model again at tt with no overrides at the
+same tones. With the old defaults, ``signoff sim signoff/dasl.toml model
+--corner tt`` gave a gain gap to the tt fit of 0.894 dB over 77 to 81 GHz
+and 3.463 dB over 24.00 to 24.25 GHz, 0.772 dB in the noise figures and
+input P1dB and 7.4 percent in tau, so the rows model_defaults_gain,
+model_defaults_level and model_defaults_settling failed. The eleven
+defaults are now the tt column of the datasheet's model table, and the
+same run gives 0.0043 dB, 0.0028 dB and 0.015 percent, with the fit
+unchanged.

@@ -493,3 +493,24 @@ at tt unless it says otherwise (``doc/runs.rst``, "The mixer's first cut").
        (``tools/mixer_noise.py``).
      - the CPU table of the CI run; the noise estimate in ``make
        mixer-records``
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The model's defaults were an earlier cut's: 3.46 dB of gain at
+       24 GHz and 0.77 dB of noise figure off, unseen since the benches
+       pass overrides.
+     - minor
+     - Defaults set to the tt fit.
+     - rows model_defaults_gain, model_defaults_level,
+       model_defaults_settling

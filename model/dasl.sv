@@ -9,6 +9,10 @@
 // rfout/rfin for matched ports, and an input amplitude a is an available
 // power of a^2/(2*50) W. vcc and gnd are in volts, ibias in amperes.
 //
+// The defaults of the eleven fitted parameters, f0_77_ghz to tau_pd_ns, are
+// the tt column of the model bench's fit (tools/model_bench.py), to the four
+// significant digits of the datasheet's model table.
+//
 // The model runs on a fixed step of step_fs. Each band-pass is discretised
 // by the bilinear transform prewarped at its centre frequency, so the peak
 // sits exactly at f0 and the warping elsewhere in the band stays below
@@ -18,24 +22,24 @@
 
 module dasl #(
   // 77 GHz band
-  parameter real f0_77_ghz = 81.63,
-  parameter real gain_77_db = 18.32,
-  parameter real q_77 = 6.02,
-  parameter real nf_77_db = 6.62,
+  parameter real f0_77_ghz = 80.78,
+  parameter real gain_77_db = 18.67,
+  parameter real q_77 = 5.887,
+  parameter real nf_77_db = 5.848,
 
   // 24 GHz band
-  parameter real f0_24_ghz = 25.30,
-  parameter real gain_24_db = 22.62,
-  parameter real q_24 = 4.39,
-  parameter real nf_24_db = 2.79,
+  parameter real f0_24_ghz = 25.52,
+  parameter real gain_24_db = 19.93,
+  parameter real q_24 = 5.466,
+  parameter real nf_24_db = 3.026,
 
   // Input 1 dB compression at 79 GHz in the 77 GHz mode, Rapp smoothness
-  parameter real ip1db_dbm = -19.72,
+  parameter real ip1db_dbm = -20.04,
   parameter real rapp_p = 2.0,
 
   // Settling of a band change and of a release from power-down or supply loss
-  parameter real tau_band_ns = 16.1,
-  parameter real tau_pd_ns = 154.0,
+  parameter real tau_band_ns = 17.39,
+  parameter real tau_pd_ns = 154.5,
 
   // Supply and bias below which the IP gives no output
   parameter real vcc_min = 1.2,

@@ -28,6 +28,12 @@ max = 1
 unit = "dB"
 
 [[spec]]
+name = "model_defaults"
+figure = "model.default_gain_gap_db"
+max = 0.05
+unit = "dB"
+
+[[spec]]
 name = "paths"
 figure = "idle.paths"
 min = 1
@@ -79,6 +85,11 @@ def test_model_rows_name_the_model(tmp_path):
     line = table_of(tmp_path, "model_error,tt,0.25,dB,s\n")["model_error"]
     assert line[-2] == datasheet_table.MODEL_SOURCE
     assert table_of(tmp_path, "gain,tt,10,dB,s\n")["gain"][-2] == "extracted core"
+
+
+def test_rows_of_the_model_defaults_name_the_fit(tmp_path):
+    line = table_of(tmp_path, "model_defaults,tt,0.004,dB,s\n")["model_defaults"]
+    assert line[-2] == datasheet_table.DEFAULTS_SOURCE
 
 
 def test_conditions_and_samples_keep_their_corner(tmp_path):

@@ -20,6 +20,7 @@ import signoff_run  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 MODEL_SOURCE = "model against the extracted core"
+DEFAULTS_SOURCE = "model's defaults against its tt fit to the extracted core"
 MODEL_PARAMETERS = [
     ("f0_77_ghz", "centre frequency, 77 GHz band", "GHz"),
     ("gain_77_db", "peak gain, 77 GHz band", "dB"),
@@ -132,7 +133,10 @@ def build(rows, records, pending):
     for row, where, value, unit, source in records:
         if row not in rows:
             raise TableError(f"figure of row {row}, which no configuration holds")
-        source = MODEL_SOURCE if rows[row]["figure"].startswith("model.") else source
+        if rows[row]["figure"].startswith("model.default_"):
+            source = DEFAULTS_SOURCE
+        elif rows[row]["figure"].startswith("model."):
+            source = MODEL_SOURCE
         figures.setdefault(row, []).append((corner_of(where), where, value, unit, source))
     table = []
     for name, spec in rows.items():
