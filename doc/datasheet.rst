@@ -11,12 +11,15 @@ that port, with one IF port for both bands; its first cut is described at
 its own section below.
 
 Every figure on this page comes from the ``bash .ci/run`` of 2026-12-24
-05:43 to 05:59 UTC on a clean clone of commit b2940ea ("IF amplifier
-response bench with its own row on the feedback's peaking; chain
-compression at three levels 6 dB apart"), with an empty HOME, unless it names another run. Its LNA figures are the same as
-those of the run of 02:15 UTC on commit "Buffer input bench loads the
-buffer with the retuned coils; its row's reason follows", from whose run
-folders the LNA's plots below were drawn. The drawn
+18:19 to 18:31 UTC on a clean clone of commit 7b1562c ("Model defaults set
+to the tt column of the model bench's fit"), with an empty HOME, unless it
+names another run. Its figures are the same as those of the run of 05:43
+UTC on commit b2940ea ("IF amplifier response bench with its own row on
+the feedback's peaking; chain compression at three levels 6 dB apart"),
+which had no rows model_defaults_*, and its LNA figures the same as those
+of the run of 02:15 UTC on commit "Buffer input bench loads the buffer with
+the retuned coils; its row's reason follows", from whose run folders the
+LNA's plots below were drawn. The drawn
 cells (cascode24, cascode77, bias_switch and output_buffer) are simulated
 there from their extracted layout, with capacitance only, and every other
 cell from its schematic (xschem netlists, estimated wire loads, lumped coils
@@ -411,9 +414,10 @@ Plots
 -----
 
 The plots are drawn by ``tools/plot_datasheet.py`` (``make
-datasheet-plots``) from the run folders of the same CI run and from the
-compression sweep recorded in ``doc/runs.rst``, and each names its source in its
-caption line.
+datasheet-plots``) from the run folders of the run of 02:15 UTC named at
+the top of this page, whose LNA figures are the same, and from the
+compression sweep recorded in ``doc/runs.rst``, and each names its source
+in its caption line.
 
 .. figure:: img/sparams_24mode.png
 

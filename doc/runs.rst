@@ -9,6 +9,207 @@ netlisted from xschem, estimated wire loads, lumped coils). Parts before
 the noise work had the buffer from its schematic. Figures of the
 SystemVerilog model say so.
 
+The model's defaults
+--------------------
+
+The model bench runs the model at tt a second time with no parameter
+overrides, at the same 41 tones over 77 to 81 GHz and 11 over 24.00 to
+24.25 GHz, and compares it with the model that carries the fit of the same
+run (rows model_defaults_gain, model_defaults_level and
+model_defaults_settling). ``signoff sim signoff/dasl.toml model --corner
+tt`` in the work tree, with the drawn core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Old defaults (commit "Model bench compares the model with its
+       defaults ...")
+     - Defaults set to the tt column
+   * - default_gain_gap_77g_db
+     - 0.8937
+     - 0.004277
+   * - default_gain_gap_24g_db
+     - 3.463
+     - 0.000581
+   * - default_level_gap_db (nf_77_db, nf_24_db, ip1db_dbm)
+     - 0.7721
+     - 0.0028
+   * - default_tau_gap_pct (tau_band_ns, tau_pd_ns)
+     - 7.415
+     - 0.01488
+   * - bench_cpu_s
+     - 134.7
+     - 125.1
+
+The fit of both runs is the same to its last printed digit (f0_77_ghz
+80.778, gain_77_db 18.666, q_77 5.8867, nf_77_db 5.8479, f0_24_ghz 25.52,
+gain_24_db 19.929, q_24 5.4657, nf_24_db 3.0262, ip1db_dbm -20.037,
+tau_band_ns 17.389, tau_pd_ns 154.52), as are gain_error_77g_db (0.002261)
+and gain_error_24g_db (0.01162). The second Icarus run took 9.3 s of CPU
+when it was run again by hand in the run folder. The model's testbench
+(``make model-test``) passes with the new defaults.
+
+A clean-clone ``bash .ci/run`` of commit 7b1562c ("Model defaults set to
+the tt column of the model bench's fit"), with an empty HOME and nothing
+else running, from 18:19 to 18:31 UTC, exited 0 in 753 s and printed 61.9
+CPU minutes: 274 tests and the model's testbench passed, dasl_core ended in
+SIGNOFF PASS (15 s) and dasl in SIGNOFF OPEN (638 s) with only nf_77g and
+chain_p1db_margin failing, both pending, and 4 of 4 circuit faults caught.
+The datasheet's tables written from it (``make datasheet-tables``) differ
+from those of the run on b2940ea only in their header line and the three
+new rows, which gave 0.004277 dB, 0.0028 dB and 0.01488 percent. The model bench took 445.0 s of CPU over the four corners
+(135.4 s at tt), the mixer's benches 569.1 s. The clean-clone runs of the
+same benches on commits 0f61e89 and 4f20ec5 printed 83.3 and 85.9 CPU
+minutes, so this machine's spread is now 61.9 to 85.9 minutes.
+
+CPU seconds of each bench in that run, from its ``make cpu-table`` (the
+idle bench's runs at 125 C are added to their corner's; the four planted
+faults took 68.2 s on decode, 85.2 s on sp77, 13.6 s on startup and 29.3 s
+on mixer77, and the whole table 3506.6 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Total
+   * - buffer_input
+     - 0.4
+     - 0.5
+     - 0.6
+     - 0.7
+     - 2.2
+   * - core_load
+     - 1.1
+     - 1.0
+     - 1.5
+     - 2.0
+     - 5.6
+   * - bias_loop
+     - 19.5
+     - 12.8
+     - 17.5
+     - 19.1
+     - 68.9
+   * - chain24
+     - 91.5
+     -  
+     -  
+     -  
+     - 91.5
+   * - chain77
+     - 236.8
+     -  
+     -  
+     -  
+     - 236.8
+   * - decode
+     - 17.0
+     - 16.7
+     - 17.3
+     - 17.2
+     - 68.2
+   * - function
+     - 65.0
+     - 63.2
+     - 63.8
+     - 66.4
+     - 258.4
+   * - idle
+     - 87.3
+     - 44.9
+     - 43.0
+     - 92.9
+     - 268.1
+   * - if_response
+     - 5.0
+     -  
+     -  
+     -  
+     - 5.0
+   * - large
+     - 145.1
+     - 131.4
+     - 127.5
+     - 139.1
+     - 543.1
+   * - mixer24
+     - 62.1
+     -  
+     -  
+     -  
+     - 62.1
+   * - mixer77
+     - 34.5
+     -  
+     -  
+     -  
+     - 34.5
+   * - model
+     - 135.4
+     - 78.0
+     - 95.7
+     - 135.9
+     - 445.0
+   * - noise24
+     - 15.7
+     - 10.7
+     - 11.8
+     - 13.5
+     - 51.7
+   * - noise77
+     - 14.3
+     - 11.1
+     - 13.8
+     - 14.5
+     - 53.7
+   * - oxide
+     -  
+     -  
+     -  
+     - 61.0
+     - 61.0
+   * - oxide24
+     -  
+     -  
+     -  
+     - 78.2
+     - 78.2
+   * - p1db
+     - 57.4
+     - 50.1
+     - 49.9
+     - 59.5
+     - 216.9
+   * - sp24
+     - 28.9
+     - 13.8
+     - 26.8
+     - 28.4
+     - 97.9
+   * - sp77
+     - 32.8
+     - 16.3
+     - 21.2
+     - 26.6
+     - 96.9
+   * - startup
+     - 3.2
+     - 3.5
+     - 3.3
+     - 3.0
+     - 13.0
+   * - yield
+     -  
+     - 551.8
+     -  
+     -  
+     - 551.8
+
 The mixer's first cut
 ---------------------
 

@@ -41,7 +41,7 @@ The receive chain, `dasl_rx` in `spice/dasl_rx.spice`, puts the W-band quasi-sub
 
 ## Results
 
-Every figure below comes from the `bash .ci/run` of 2026-12-24 05:43 to 05:59 UTC on a clean clone of commit b2940ea ("IF amplifier response bench with its own row on the feedback's peaking; chain compression at three levels 6 dB apart"), with an empty HOME; the LNA's figures are the same as in the run of 02:15 UTC on commit "Buffer input bench loads the buffer with the retuned coils; its row's reason follows". The drawn cells (cascode24, cascode77, bias_switch, output_buffer) are simulated from their extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the rows core_load_cap and buffer_input_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g and the receive chain's chain_p1db_margin failing, both on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
+Every figure below comes from the `bash .ci/run` of 2026-12-24 18:19 to 18:31 UTC on a clean clone of commit 7b1562c ("Model defaults set to the tt column of the model bench's fit"), with an empty HOME; its figures are the same as in the run of 05:43 UTC on commit b2940ea ("IF amplifier response bench with its own row on the feedback's peaking; chain compression at three levels 6 dB apart"), which had no rows model_defaults_*, and the LNA's figures the same as in the run of 02:15 UTC on commit "Buffer input bench loads the buffer with the retuned coils; its row's reason follows". The drawn cells (cascode24, cascode77, bias_switch, output_buffer) are simulated from their extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors, and the rows model_defaults_gain, model_defaults_level and model_defaults_settling compare the model with its defaults against its fit at tt. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the rows core_load_cap and buffer_input_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g and the receive chain's chain_p1db_margin failing, both on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,11 +73,14 @@ Every figure below comes from the `bash .ci/run` of 2026-12-24 05:43 to 05:59 UT
 | ptat_loop | ≥ 45 | 73.1 | 74.9 | 75.1 | 71.5 | deg | met |
 | decode_midrail (own) | = 1 | 1 | 1 | 1 | 1 |  | met |
 | model_gain_77g (model) | ≤ 1 | 0.002 | 0.005 | 0.008 | 0.005 | dB | met |
+| model_defaults_gain (own, model) | ≤ 0.05 | 0.004 |  |  |  | dB | met |
+| model_defaults_level (own, model) | ≤ 0.05 | 0.003 |  |  |  | dB | met |
+| model_defaults_settling (own, model) | ≤ 1 | 0.015 |  |  |  | % | met |
 | ip1db_79g | ≥ -20 (stretch) | -20.04 | -19.94 | -15.71 | -22.25 | dBm | missed at tt and ff_hot, stretch |
 | core_load_cap (own, core alone) | ≤ 66.95 | 59.1 | 62.8 | 66.1 | 56.0 | fF | met |
 | buffer_input_cap (own, buffer alone) | ≤ 59.0 | 55.7 | 58.1 | 57.0 | 52.7 | fF | met |
 
-The five planted circuit and layout faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, C1 of the shared load drawn 10.52 um long instead of 20.52 um fails s21_77g at ss_hot, and the mixer's fault is below. nf_77g stays pending at ss_hot only: the noise budget in `doc/runs.rst` and three recorded attempts (cascode77 with one common-base unit per input unit, the cascode units stacked over the input units, the output buffer drawn with the load centred again) took it from 9.41 to 8.72 dB, and show that the input stage, its cascode and the coils alone leave too little of the 7 dB for the buffer, whose own input loss keeps the load resistance under 74 ohm at ss_hot. The least S21 of the 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz. The signoff run of the whole IP took 808 s of wall time on 8 cores and the whole of `.ci/run` 1034 s, which printed 77.5 CPU minutes, within the 90 CPU minutes that CI is held to; the mixer's benches took 14.3 of them. The same benches vary by about a fifth in CPU time from run to run on this machine: the four clean-clone runs of them alone printed 64.7, 79.3, 77.5 and 83.3 CPU minutes, close to the budget. Spread over two cores that is about 40 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 14.4 to 17.7 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the noise budget and its attempts, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
+The five planted circuit and layout faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, C1 of the shared load drawn 10.52 um long instead of 20.52 um fails s21_77g at ss_hot, and the mixer's fault is below. nf_77g stays pending at ss_hot only: the noise budget in `doc/runs.rst` and three recorded attempts (cascode77 with one common-base unit per input unit, the cascode units stacked over the input units, the output buffer drawn with the load centred again) took it from 9.41 to 8.72 dB, and show that the input stage, its cascode and the coils alone leave too little of the 7 dB for the buffer, whose own input loss keeps the load resistance under 74 ohm at ss_hot. The least S21 of the 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz. The signoff run of the whole IP took 638 s of wall time on 8 cores and the whole of `.ci/run` 753 s, which printed 61.9 CPU minutes, within the 90 CPU minutes that CI is held to; the mixer's benches took 9.5 of them and the model bench 7.4. The same benches vary by about a fifth in CPU time from run to run on this machine: the clean-clone runs of them alone have printed from 61.9 to 85.9 CPU minutes, close to the budget at the top. Spread over two cores that is about 40 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 14.4 to 17.7 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the noise budget and its attempts, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
 
 The receive chain's own rows, from the same run, are judged at tt in this first cut (the thin oxide at ff_hot); the mixer is simulated from its schematic and, in the chain benches, the core and buffer from their extracted layout. Each gain is the difference of two paced transients with opposite RF phase, with the LO at +6 dBm through 100 ohm, IF 1 GHz at 79 GHz and 100 MHz at 24.1 GHz.
 
