@@ -63,6 +63,16 @@ new rows, which gave 0.004277 dB, 0.0028 dB and 0.01488 percent. The model bench
 same benches on commits 0f61e89 and 4f20ec5 printed 83.3 and 85.9 CPU
 minutes, so this machine's spread is now 61.9 to 85.9 minutes.
 
+In a second clean clone, of commit dcfcd6c, with an empty HOME, ``make -j4
+results`` exited 0 in 7 minutes 39 s of wall time (36.2 CPU minutes of
+user time), and its table gave the same three rows at tt; ``make
+model-test`` and ``make pytest`` passed there, and ``make
+datasheet-tables`` in the CI run's clone, checked out at dcfcd6c, wrote the
+committed tables unchanged. The longer commands of the README
+(load-design, noise-record, crossings, layout-png, p1db-sweep, touchstone,
+datasheet-plots and mixer-records) were not run again, since nothing they
+run has changed.
+
 CPU seconds of each bench in that run, from its ``make cpu-table`` (the
 idle bench's runs at 125 C are added to their corner's; the four planted
 faults took 68.2 s on decode, 85.2 s on sp77, 13.6 s on startup and 29.3 s
