@@ -23,7 +23,8 @@ LNA's plots below were drawn. The drawn
 cells (cascode24, cascode77, bias_switch and output_buffer) are simulated
 there from their extracted layout, with capacitance only, and every other
 cell from its schematic (xschem netlists, estimated wire loads, lumped coils
-of Q 15).
+of Q 15). Every bench feeds vcc through a 0.5 nH, 0.2 ohm bond wire, and
+the isolation, K and 24 GHz figures depend on it.
 The table of results names the source of each figure. Model figures are
 those of the SystemVerilog model, fitted to the same transistors at each
 corner.
@@ -83,7 +84,8 @@ Pins
    * - band_sel
      - 0 selects 24 GHz, 1 selects 77 to 81 GHz (CMOS levels of vcc)
    * - pd
-     - 1 powers down every branch except the keep-alive sinks
+     - 1 powers down every branch except the keep-alive sinks (at -40 C
+       with fast devices the buffer's base hold also stays on)
 
 Modes
 -----
@@ -106,14 +108,15 @@ Modes
    * - any
      - 1
      - power-down
-     - keep-alive sinks and their ibias mirror only
+     - keep-alive sinks and their ibias mirror (at -40 C with fast devices
+       also the buffer's base hold)
 
 A band change moves only bias nodes, so it settles with the base feed
 resistor and the bias decoupling. In the function bench the 77 GHz input
 base settles to within 2 percent 54.5 ns after band_sel rises at tt
 (73.9 ns at ss_cold, 50.8 ns at ss_hot, 40.6 ns at ff_hot). The time
 constants of the model below come from the input device's current, which
-follows the base with some delay (tau_band 12.6 to 21.2 ns, tau_pd 115 to
+follows the base with some delay (tau_band 13.81 to 22.61 ns, tau_pd 115 to
 203 ns over the corners). Both pins have about 0.3 V of
 hysteresis at tt, and a level held between the thresholds keeps the last
 mode (row decode_midrail).
@@ -156,7 +159,11 @@ Results
 Each row is held at every corner unless the specification names fewer.
 off_path_ic is taken at 125 C with each corner's process and supply, the
 power rows at tt, the yield at ss_cold over 40 fixed-seed mismatch samples
-and the breakdown rows at ff_hot. Margin is the distance from the worst
+and the breakdown rows at ff_hot. The largest input is -10 dBm of available
+power at the active port. vce_input_min, vce_peak and vce_peak_powerdown are
+taken at that level, and at 0 dBm vce_peak and vce_input_min are not met.
+At fast, -40 C and 1.65 V the output buffer's common-base units exceed
+1.6 V with the largest input. Margin is the distance from the worst
 figure to its limit, negative where the row is missed. Rows marked own are
 the project's own, in addition to the specification's.
 
@@ -172,8 +179,9 @@ and the buffer's own input loss keeps the load resistance low. The
 stretch row ip1db_79g misses -20 dBm at ff_hot (-22.25 dBm) and, by
 0.04 dB, at tt, where the gain is highest. The supply power at ff_hot, a
 corner at which the specification sets no power limit, is 21.4 mW in the
-24 GHz mode and 27.2 mW in the 77 GHz mode (idle bench), and 12.7 uA flow in
-power-down at tt. Of the 40 mismatch samples at ss_cold, the least S21 is
+24 GHz mode and 27.2 mW in the 77 GHz mode (idle bench), and 12.7 uA flow from the
+supply in power-down at tt, 10 uA of them into ibias, and more at -40 C
+with fast devices. Of the 40 mismatch samples at ss_cold, the least S21 is
 14.41 dB over 77 to 81 GHz and 16.41 dB at 24 GHz. The planted faults (a
 start-up leg that never releases, a reference unit's base strap left off
 in the layout, a NOR24 gate taken from the band_sel pin, and C1 of the
@@ -186,8 +194,9 @@ Out-of-band gain
 The shared load keeps both of its poles in either mode, so the active path
 also has gain at the other band. In the 77 GHz mode the path from rfin77
 peaks near 25 GHz, above its own in-band gain at every corner, and a mixer
-behind rfout sees it. In the 24 GHz mode the path from rfin24 keeps up to
-5.8 dB of gain at 77 to 81 GHz (ff_hot). No row of the specification limits either,
+behind rfout sees it. In the 24 GHz mode the path from rfin24 keeps 5.8 dB
+of gain at 77 to 81 GHz at ff_hot, the most of the four corners, and more
+at fast and -40 C. No row of the specification limits either,
 and the figures below come from the two-port check of the sp24 and sp77
 runs of the same CI run, on the extracted core and buffer. The 77 GHz mode's peak is
 taken over 20 to 30 GHz in 25 MHz steps.

@@ -806,3 +806,20 @@ model_defaults_level and model_defaults_settling failed. The eleven
 defaults are now the tt column of the datasheet's model table, and the
 same run gives 0.0043 dB, 0.0028 dB and 0.015 percent, with the fit
 unchanged.
+
+Documents: conditions left out of the figures
+---------------------------------------------
+
+The datasheet and README claimed more than the figures hold under. They
+gave no input level for the breakdown and headroom rows, which hold at the
+project's largest input, -10 dBm available at the active port, and not at
+0 dBm. They placed the breakdown rows at ff_hot without saying that at
+fast, -40 C and 1.65 V the buffer's common-base units exceed 1.6 V. They
+did not name the bond wire that every bench feeds vcc through. They said
+that pd turns off every branch but the keep-alive sinks, while at -40 C
+with fast devices subthreshold leakage in the buffer's bias mirror lifts
+its reference node, Mdetect turns on, its 91 kohm pull-up draws supply
+current and Mhold releases the buffer's base; the buffer stays off. Two
+figures in the text (the tau_band range and the out-of-band gain) did not
+match their tables or corners. The documents now state these conditions;
+the circuit is unchanged, since no row of the specification is missed.

@@ -514,3 +514,9 @@ Later findings
      - Defaults set to the tt fit.
      - rows model_defaults_gain, model_defaults_level,
        model_defaults_settling
+   * - 41
+     - Documents left out the largest input, fast cold breakdown, the
+       supply bond wire and pd's leakage at -40 C with fast devices.
+     - minor
+     - Conditions stated in the datasheet and README.
+     - none; documents only

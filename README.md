@@ -35,13 +35,13 @@ The receive chain, `dasl_rx` in `spice/dasl_rx.spice`, puts the W-band quasi-sub
 | gnd | ground | substrate and RF ground |
 | ibias | input | 10 uA into the pin whenever vcc is present |
 | band_sel | input | 0 selects 24 GHz, 1 selects 77 GHz, CMOS levels of vcc |
-| pd | input | 1 powers down every branch except the keep-alive sinks |
+| pd | input | 1 powers down every branch except the keep-alive sinks (at -40 C with fast devices the buffer's base hold also stays on) |
 | lo_p, lo_n | input | `dasl_rx` only: differential LO, 100 ohm, at most +6 dBm available, 19.25 to 20.25 GHz in the 77 GHz mode and 6.00 to 6.06 GHz in the 24 GHz mode |
 | ifout | output | `dasl_rx` only: IF into 50 ohm, AC coupled off chip, 1 MHz to 1 GHz |
 
 ## Results
 
-Every figure below comes from the `bash .ci/run` of 2026-12-24 18:19 to 18:31 UTC on a clean clone of commit 7b1562c ("Model defaults set to the tt column of the model bench's fit"), with an empty HOME; its figures are the same as in the run of 05:43 UTC on commit b2940ea ("IF amplifier response bench with its own row on the feedback's peaking; chain compression at three levels 6 dB apart"), which had no rows model_defaults_*, and the LNA's figures the same as in the run of 02:15 UTC on commit "Buffer input bench loads the buffer with the retuned coils; its row's reason follows". The drawn cells (cascode24, cascode77, bias_switch, output_buffer) are simulated from their extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors, and the rows model_defaults_gain, model_defaults_level and model_defaults_settling compare the model with its defaults against its fit at tt. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the rows core_load_cap and buffer_input_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g and the receive chain's chain_p1db_margin failing, both on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
+Every figure below comes from the `bash .ci/run` of 2026-12-24 18:19 to 18:31 UTC on a clean clone of commit 7b1562c ("Model defaults set to the tt column of the model bench's fit"), with an empty HOME; its figures are the same as in the run of 05:43 UTC on commit b2940ea ("IF amplifier response bench with its own row on the feedback's peaking; chain compression at three levels 6 dB apart"), which had no rows model_defaults_*, and the LNA's figures the same as in the run of 02:15 UTC on commit "Buffer input bench loads the buffer with the retuned coils; its row's reason follows". The drawn cells (cascode24, cascode77, bias_switch, output_buffer) are simulated from their extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors, and the rows model_defaults_gain, model_defaults_level and model_defaults_settling compare the model with its defaults against its fit at tt. Every bench feeds vcc through a 0.5 nH, 0.2 ohm bond wire, and the isolation, K and 24 GHz figures depend on it. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the rows core_load_cap and buffer_input_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g and the receive chain's chain_p1db_margin failing, both on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The largest input is -10 dBm of available power at the active port. vce_input_min, vce_peak and vce_peak_powerdown are taken at that level, and at 0 dBm vce_peak and vce_input_min are not met. At fast, -40 C and 1.65 V the output buffer's common-base units exceed 1.6 V with the largest input. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
