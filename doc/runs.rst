@@ -9,6 +9,26 @@ netlisted from xschem, estimated wire loads, lumped coils). Parts before
 the noise work had the buffer from its schematic. Figures of the
 SystemVerilog model say so.
 
+The documents' conditions
+-------------------------
+
+Commit 4621d37 ("Datasheet and README state the conditions behind the
+figures") changes the datasheet, README, design review and design failures
+only. A clean-clone ``bash .ci/run`` of it, with an empty HOME and nothing
+else running, from 19:39 to 19:51 UTC, exited 0 in 752 s and printed 63.6
+CPU minutes: 274 tests and the model's testbench passed, dasl_core ended in
+SIGNOFF PASS and dasl in SIGNOFF OPEN with only nf_77g and
+chain_p1db_margin failing, both pending, and 4 of 4 circuit faults caught.
+``make datasheet-tables`` in that clone wrote tables that differ from the
+committed ones (those of the run on 7b1562c) only in their header line.
+Every other command of the README's table was then run once in the same
+clone, one after another, with an empty HOME, and each exited 0 (wall
+time): ``make -j4 results`` 488 s, load-design 283 s, noise-record 34 s,
+crossings 136 s (its only miss is still power_77mode at ff_hot_lv, a row
+the specification holds at tt), layout-png 1 s, p1db-sweep 626 s,
+touchstone 73 s, model-test 51 s, datasheet-plots 3 s (the committed plots
+unchanged), datasheet-tables 0 s and mixer-records 823 s.
+
 The model's defaults
 --------------------
 
