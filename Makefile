@@ -13,7 +13,7 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 BENCHES := sp24 sp77 noise24 noise77 idle decode large yield function startup p1db bias_loop model mixer77 mixer24 chain77 chain24 oxide oxide24 if_response
 
-.PHONY: all netlists test pytest signoff cpu-table results datasheet-plots datasheet-tables clean layout layout-png crossings noise-record load-design
+.PHONY: all netlists test pytest latchup-ties signoff cpu-table results datasheet-plots datasheet-tables clean layout layout-png crossings noise-record load-design
 
 all: netlists
 
@@ -36,7 +36,7 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists layout pytest model-test signoff
+test: netlists layout latchup-ties pytest model-test signoff
 
 # The drawn core (cascode24, cascode77, bias_switch, output_buffer), one GDS each in build/gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -51,6 +51,12 @@ $(LAYOUT_GDS) &: layout/dasl_core.tcl
 	@rm -f $(LAYOUT_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dasl_core.tcl > build/gds/magic.log 2>&1 || { tail -n 20 build/gds/magic.log; exit 1; }
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "no $$gds, see build/gds/magic.log"; exit 1; }; done
+
+# LU.b of the kit's rules as it states it: every part of the N+Activ outside
+# NWell within 20 um of a substrate tie (the kit's deck flags only a shape
+# that lies wholly beyond 20 um)
+latchup-ties: layout
+	python3 tools/latchup_ties.py $(LAYOUT_GDS)
 
 layout-png: layout
 	$(PYTHON_EXE) tools/render_layout.py build/gds doc/img/dasl_core_layout.png

@@ -452,4 +452,7 @@ in its caption line.
 .. figure:: img/dasl_core_layout.png
 
    The drawn cells (cascode24, cascode77, bias_switch and output_buffer), from the GDS of
-   ``make layout``, drawn by ``tools/render_layout.py``.
+   ``make layout``, drawn by ``tools/render_layout.py``. The nmos rows of
+   bias_switch and output_buffer have a substrate tie strip along their
+   left side, so that no part of their N+Activ lies over 20 um from a tie
+   (LU.b; ``make latchup-ties`` puts every part within 10 um).

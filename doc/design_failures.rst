@@ -823,3 +823,21 @@ current and Mhold releases the buffer's base; the buffer stays off. Two
 figures in the text (the tau_band range and the out-of-band gain) did not
 match their tables or corners. The documents now state these conditions;
 the circuit is unchanged, since no row of the specification is missed.
+
+Layout: tall nmos rows beyond reach of a substrate tie
+------------------------------------------------------
+
+LU.b of the kit's rules allows no part of the N+Activ outside NWell more
+than 20 um from a substrate tie. The nmos mirror rows of the bias switch
+(Msense, Msink) and of the output buffer (Msense, Mgain) are 40 um tall
+and had ties only across the column, above the first nmos row and below
+the last. Parts of them lay up to 51.5 um (bias switch) and 28 um (buffer)
+from a tie, 390 um2 and 158 um2 of N+Activ beyond 20 um. The kit's KLayout
+deck flags an N+Activ shape only when the whole shape lies beyond 20 um,
+so sign-off's DRC passed them. Each cell now has a substrate tie strip
+along the left side of its nmos rows, from the tie above them down to the
+bottom of the last 40 um row, joined to that tie on Metal1, and every part
+of the N+Activ of both cells now lies within 10 um of a tie (the ties
+grown in 0.5 um steps, as the check grows them). ``make latchup-ties``
+(``tools/latchup_ties.py``) reads the rule as it is stated, on all four
+drawn cells, in ``make test``.

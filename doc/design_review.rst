@@ -520,3 +520,9 @@ Later findings
      - minor
      - Conditions stated in the datasheet and README.
      - none; documents only
+   * - 42
+     - The nmos rows 40 um tall had parts over 20 um from a substrate
+       tie (LU.b), unseen since the kit's deck flags only whole shapes.
+     - major
+     - A tie strip along the nmos rows.
+     - ``make latchup-ties`` in ``make test``

@@ -307,6 +307,7 @@ proc mos_rows {mos tracksL tracksR} {
             via [expr {-$XM+0.3}] [expr {$y+1.0}] via1 0.5
             rect m2 $tl(gnd) [expr {$y+0.7}] [expr {-$XM+0.55}] [expr {$y+1.3}]
             tap L gnd [expr {$y+1.0}]
+            set ntie [expr {$y + 1.0}]
             set y [expr {$y - 1.0}]
         }
         if {$type eq "p"} {                     ;# an n-well tie above each P row (LU.a)
@@ -342,6 +343,10 @@ proc mos_rows {mos tracksL tracksR} {
             rect m1 [expr {-$XM-1.4}] [expr {$rowtap-0.3}] [expr {-$XM}] [expr {$rowtap+0.3}]
             rect m1 [expr {$xe+1.6}] [expr {$rowtap-1.1}] [expr {$xe+2.4}] [expr {$rowtap-0.5}]
         }
+        if {$type eq "n" && $w > 20} {          ;# under the side tie below (LU.b)
+            if {$xe + $XM + 1.4 > 19} { error "mos_rows: $name is too wide for one side tie" }
+            set nlow [expr {$yc - $h - 0.2}]
+        }
         rect m2 $tl($s) [expr {$ys-0.3}] [expr {$xe+0.1}] [expr {$ys+0.3}]
         rect m2 $tl($d) [expr {$yd-0.3}] [expr {$xe+0.1}] [expr {$yd+0.3}]
         tap L $s $ys
@@ -355,6 +360,17 @@ proc mos_rows {mos tracksL tracksR} {
         tap R $g $yc
         set y [expr {$yd - 0.45}]
         set prev $type
+    }
+    # nmos rows 40 um tall leave their middles over 20 um from the ties across
+    # the column (LU.b): a substrate tie strip runs down their left side from
+    # the tie above the nmos rows, cut to 0.34 n - 0.02 like the n-well strips,
+    # and joined to that tie on Metal1
+    if {[info exists nlow]} {
+        set cuts [expr {int(($ntie - 1.1 - $nlow + 0.02) / 0.34)}]
+        set ybottom [expr {$ntie - 1.1 - (0.34*$cuts - 0.02)}]
+        rect psc [expr {-$XM-2.2}] $ybottom [expr {-$XM-1.4}] [expr {$ntie-1.1}]
+        rect m1 [expr {-$XM-2.2}] [expr {$ntie-1.1}] [expr {-$XM-1.4}] [expr {$ntie+0.3}]
+        rect m1 [expr {-$XM-1.4}] [expr {$ntie-0.3}] [expr {-$XM}] [expr {$ntie+0.3}]
     }
     set bot [expr {$y - 1.0}]
     rect psc [expr {-$XM}] [expr {$bot-0.5}] [expr {$XM}] [expr {$bot+0.5}]

@@ -104,14 +104,14 @@ The chain compresses first: its input P1dB at 79 GHz is -28.62 dBm against the L
 
 ## Running it
 
-Everything is built from source by `make`: the xschem netlists of the cells and the GDS of the drawn core (`make layout`, Magic). The project needs `signoff`, the sign-off tool of this workplace, together with ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus Verilog (`iverilog -g2012`, for the model), GNU make and Python 3 with the packages of `requirements.txt` (pytest, numpy, matplotlib and pillow), which `.ci/run` installs. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+Everything is built from source by `make`: the xschem netlists of the cells and the GDS of the drawn core (`make layout`, Magic). The project needs `signoff`, the sign-off tool of this workplace, together with ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus Verilog (`iverilog -g2012`, for the model), GNU make and Python 3 with the packages of `requirements.txt` (pytest, numpy, matplotlib, pillow and klayout), which `.ci/run` installs. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
 | `make -j4 results` | netlists the cells, draws the core, runs every bench of `signoff/dasl.toml` that has rows once at the typical corner and prints the table of figures (`build/results/table.md`), each with what its run simulated from the extracted layout and what from the schematic |
-| `bash .ci/run` | installs what the project uses and runs `make test`: the Python tests, the model's testbench in Icarus, then `signoff run` on `signoff/dasl_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/dasl.toml` (every row of the specification on the whole IP, with the drawn core from its extracted layout), each with its wall time, then the CPU table of every bench run and planted fault (`make cpu-table`), the pending list, and last its own CPU time |
+| `bash .ci/run` | installs what the project uses and runs `make test`: the latch-up tie check of the drawn core (`make latchup-ties`), the Python tests, the model's testbench in Icarus, then `signoff run` on `signoff/dasl_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/dasl.toml` (every row of the specification on the whole IP, with the drawn core from its extracted layout), each with its wall time, then the CPU table of every bench run and planted fault (`make cpu-table`), the pending list, and last its own CPU time |
 
 Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 
@@ -121,6 +121,7 @@ Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 | `make noise-record` | noise77 at ss_hot with its breakdown by device (`record=1`), the two-port NFmin, and the share of each device group in the added noise at 77 and 81 GHz |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings/dasl_crossings.toml`) |
 | `make layout-png` | redraws `doc/img/dasl_core_layout.png` from the GDS |
+| `make latchup-ties` | draws the core and checks LU.b of the kit's rules as the rule states it, that no part of the N+Activ outside NWell lies over 20 um from a substrate tie, in each of the four drawn cells (also part of `make test`; the kit's DRC deck flags only a shape that lies wholly beyond 20 um) |
 | `make p1db-sweep` | the compression bench in 1 dB steps from -30 to -10 dBm at 79 GHz at the four corners, with its table and record in `build/p1db_sweep/` |
 | `make touchstone` | three-port Touchstone files (rfin24, rfin77, rfout) of both modes at the four corners, from the .sp runs of sp24 and sp77, in `build/touchstone/` (not committed); each file is read back by the two-port check and must give the bench's figures |
 | `make model-test` | the self-checking testbench of the SystemVerilog model in Icarus (also part of `make test`) |
@@ -137,7 +138,7 @@ Longer runs outside CI, whose results are recorded in `doc/runs.rst`:
 | spice/ | hand-written levels above them (dasl_core, dasl, and dasl_rx with the mixer), the coil model and the mixer input model that the LNA's own benches keep |
 | benches/ | ngspice decks of every row of the specification, the load probe, the PTAT loop gain, the crossing corners, and the mixer and receive chain with the mixer's records (`mixer_sweeps.toml`); block benches of single cells in `benches/blocks` |
 | model/ | the real-number SystemVerilog model, its self-checking testbench and the tone sweep that the model bench runs |
-| tools/ | the two-port check, the reader of a sign-off run folder, the bench CPU figure and table, the load design, the PTAT loop gain, the model bench, the second pass of the AC benches, the noise breakdown, the compression table, the Touchstone writer, the layout picture, the results, crossing and datasheet tables and the datasheet plots, and for the mixer the input network's design, the conversion measurement of two transients, the noise estimate and the records' table |
+| tools/ | the two-port check, the reader of a sign-off run folder, the bench CPU figure and table, the load design, the PTAT loop gain, the model bench, the second pass of the AC benches, the noise breakdown, the compression table, the Touchstone writer, the layout picture, the latch-up tie check, the results, crossing and datasheet tables and the datasheet plots, and for the mixer the input network's design, the conversion measurement of two transients, the noise estimate and the records' table |
 | signoff/ | the sign-off configurations of the whole IP and of the drawn core, the copy of the locked limits and the pending list |
 | tests/ | Python tests, their cases, and planted faults |
 | doc/ | datasheet, design review, design failures and recorded runs |
