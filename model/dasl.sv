@@ -34,7 +34,7 @@ module dasl #(
   parameter real nf_24_db = 3.026,
 
   // Input 1 dB compression at 79 GHz in the 77 GHz mode, Rapp smoothness
-  parameter real ip1db_dbm = -20.04,
+  parameter real ip1db_dbm = -20.02,
   parameter real rapp_p = 2.0,
 
   // Settling of a band change and of a release from power-down or supply loss
