@@ -10,16 +10,12 @@ The receive chain ``dasl_rx`` adds a W-band quasi-subharmonic mixer behind
 that port, with one IF port for both bands; its first cut is described at
 its own section below.
 
-Every figure on this page comes from the ``bash .ci/run`` of 2026-12-24
-18:19 to 18:31 UTC on a clean clone of commit 7b1562c ("Model defaults set
-to the tt column of the model bench's fit"), with an empty HOME, unless it
-names another run. Its figures are the same as those of the run of 05:43
-UTC on commit b2940ea ("IF amplifier response bench with its own row on
-the feedback's peaking; chain compression at three levels 6 dB apart"),
-which had no rows model_defaults_*, and its LNA figures the same as those
-of the run of 02:15 UTC on commit "Buffer input bench loads the buffer with
-the retuned coils; its row's reason follows", from whose run folders the
-LNA's plots below were drawn. The drawn
+Every figure on this page comes from the ``bash .ci/run`` of 2026-12-25
+06:39 to 06:49 UTC on a clean clone of commit 15b3536 ("Model default
+ip1db_dbm at the tt fit of the core with its substrate tie strips"), with
+an empty HOME, unless it names another run. The LNA's plots below were
+drawn from its run folders and from ``make p1db-sweep`` in the same clone
+(``doc/runs.rst``). The drawn
 cells (cascode24, cascode77, bias_switch and output_buffer) are simulated
 there from their extracted layout, with capacitance only, and every other
 cell from its schematic (xschem netlists, estimated wire loads, lumped coils
@@ -113,10 +109,10 @@ Modes
 
 A band change moves only bias nodes, so it settles with the base feed
 resistor and the bias decoupling. In the function bench the 77 GHz input
-base settles to within 2 percent 54.5 ns after band_sel rises at tt
-(73.9 ns at ss_cold, 50.8 ns at ss_hot, 40.6 ns at ff_hot). The time
+base settles to within 2 percent 57.4 ns after band_sel rises at tt
+(78.0 ns at ss_cold, 53.5 ns at ss_hot, 42.7 ns at ff_hot). The time
 constants of the model below come from the input device's current, which
-follows the base with some delay (tau_band 13.81 to 22.61 ns, tau_pd 115 to
+follows the base with some delay (tau_band 13.81 to 22.60 ns, tau_pd 115 to
 203 ns over the corners). Both pins have about 0.3 V of
 hysteresis at tt, and a level held between the thresholds keeps the last
 mode (row decode_midrail).
@@ -240,7 +236,8 @@ and tens of MHz, where MOS flicker noise would dominate.
        GHz in the 77 GHz mode, 6.00 to 6.06 GHz in the 24 GHz mode
    * - ifout
      - IF into 50 ohm, AC coupled off chip, 1 MHz to 1 GHz (the IF
-       amplifier's own corners are 0.28 MHz and 5.25 GHz)
+       amplifier's own corners are 0.28 MHz and 5.25 GHz in its block bench,
+       ``doc/runs.rst``)
 
 The rows below are the project's own and are judged at tt in this first
 cut, from ``benches/mixer77``,
@@ -276,7 +273,7 @@ f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
      - extracted core and buffer, schematic mixer
    * - Chain gain from rfin24 at 24.1 GHz (chain_gain_24g)
      - at least 14 dB
-     - 27.14 dB
+     - 27.12 dB
      - extracted core and buffer, schematic mixer
    * - Mixer input match at 79 GHz (mixer_match_77g)
      - at most -10 dB
@@ -296,7 +293,7 @@ f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
      - schematic mixer
    * - Chain input P1dB at 79 GHz minus the LNA's own (chain_p1db_margin)
      - at least -1 dB
-     - -7.31 dB (pending)
+     - -7.29 dB (pending)
      - extracted core and buffer, schematic mixer
    * - Highest thin-oxide voltage, 77 GHz mode, at ff_hot (thin_oxide_peak)
      - at most 1.2 V
@@ -304,7 +301,7 @@ f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
      - extracted core and buffer, schematic mixer
    * - The same in the 24 GHz mode, at ff_hot (thin_oxide_peak_24g)
      - at most 1.2 V
-     - 1.174 V
+     - 1.173 V
      - extracted core and buffer, schematic mixer
    * - IF amplifier's closed-loop peaking, 1 MHz to 20 GHz (if_peaking)
      - at most 1 dB
@@ -319,7 +316,7 @@ f_LO, 2 f_LO and 4 f_LO into the 50 ohm at the mixer's input.
      - 27.3 and 32.9 dB at 79 GHz, 29.3 and 26.7 dB at 24.1 GHz (two estimates each)
      - estimate from the schematic mixer
 
-The chain's input P1dB at 79 GHz is -28.62 dBm, 7.31 dB under the LNA's
+The chain's input P1dB at 79 GHz is -28.60 dBm, 7.29 dB under the LNA's
 own in the same run (levels 6 dB apart; the 2 dB sweep gives -7.45 dB), so
 the mixer compresses first and the row chain_p1db_margin is pending. The
 thin-oxide rows are judged at ff_hot, as planned, and met there; run at tt
@@ -413,7 +410,7 @@ model_defaults_level and model_defaults_settling hold them to that fit.
 .. include:: datasheet_model.rst
 
 The model does not cover the active port's gain outside its own band
-(20.6 dB from rfin77 at 24 GHz in the 77 GHz mode at tt, see above), the input
+(17.39 dB from rfin77 over 24.00 to 24.25 GHz in the 77 GHz mode at tt, see above), the input
 and output match, reverse isolation, leakage from the idle port, or the
 decay of the gain after pd rises. It compresses at its output, so the
 24 GHz band compresses at the same output level as the 77 GHz band, which

@@ -9,6 +9,77 @@ netlisted from xschem, estimated wire loads, lumped coils). Parts before
 the noise work had the buffer from its schematic. Figures of the
 SystemVerilog model say so.
 
+Substrate tie strips on the nmos rows
+-------------------------------------
+
+LU.b of the kit's rules allows no part of the N+Activ outside NWell more
+than 20 um from a substrate tie. ``python3 tools/latchup_ties.py`` on the
+GDS that the layout script of commit 2626835 draws, in a scratch folder,
+found 390.4 um2 of N+Activ beyond 20 um in bias_switch (two parts, (-11.70,
+-246.35) to (-3.12, -209.00) and (-11.70, -206.45) to (-8.64, -183.60)) and
+158.2 um2 in output_buffer ((-13.23, -228.55) to (-4.65, -194.30)), the
+middles of the 40 um nmos rows, and none in the cascodes. Grown in 0.5 um
+steps, the ties reach every part of bias_switch at 51.5 um and of
+output_buffer at 28 um. The kit's own deck, ``run_drc.py --table=latchup
+--no_density`` on the same four GDS, reported no violation.
+
+With the tie strips of commit 802d7d7 ("Substrate tie strips along the
+40 um nmos rows; LU.b checked as the rule states it") every part of the
+N+Activ of both cells lies within 10 um of a tie. ``signoff run
+signoff/dasl_core.toml --only drc,lvs,pex`` in the work tree passed; the
+extracted wiring grew from 666.88 to 667.69 fF (bias_switch) and from
+811.44 to 812.33 fF (output_buffer), about 0.4 fF more to ground on each
+cell's mirror gate and sense nodes.
+
+A clean-clone ``bash .ci/run`` of 802d7d7, with an empty HOME and nothing
+else running, from 06:23 to 06:35 UTC on 2026-12-25, exited 0 in 714 s and
+printed 61.4 CPU minutes: ``make latchup-ties`` met LU.b in all four cells,
+282 tests and the model's testbench passed, dasl_core ended in SIGNOFF PASS
+and dasl in SIGNOFF OPEN with only nf_77g and chain_p1db_margin failing,
+both pending, and 4 of 4 circuit faults caught. Against the run on 7b1562c
+the datasheet's tables moved in the fourth digit or less: ip1db_79g -20.03
+dBm at tt (-20.04) and -19.96 at ss_cold (-19.94), chain_gain_24g 27.12 dB
+(27.14), chain_p1db_margin -7.291 dB (-7.311), thin_oxide_peak_24g 1.173 V
+(1.174), k_24mode 57.6 at ss_cold (57.59), k_77mode 26.35 at ff_hot
+(26.34), delta_77mode 0.9735 at ff_hot (0.9736), the model's tau_band 22.60
+and 16.61 ns at ss_cold and ss_hot (22.61, 16.62) and its gain errors in
+their fourth digit. The tt fit of ip1db_dbm, -20.025 dBm, had left the
+default of -20.04, so model_defaults_level rose from 0.0028 to 0.0146 dB.
+
+Commit 15b3536 sets that default to -20.02, the tt column. Its clean-clone
+``bash .ci/run``, with an empty HOME and nothing else running, from 06:39
+to 06:49 UTC, exited 0 in 603 s and printed 48.9 CPU minutes: the same
+checks passed, dasl_core SIGNOFF PASS (9 s), dasl SIGNOFF OPEN (536 s) with
+the same two rows failing, 4 of 4 faults caught, model_defaults_level
+0.0054 dB, and every other figure of the datasheet's tables as in the run of 802d7d7. The benches
+took 2795.7 CPU s: the model bench 352.3 s, the yield 400.6 s, large
+413.6 s, and the mixer's benches (mixer77, mixer24, chain77, chain24,
+oxide, oxide24, if_response) 473.6 s, with 31.1 s more for the mixer's
+planted fault. The datasheet's tables were written from this run, and its
+S-parameter, noise and compression plots drawn again from its run folders
+and the sweep below; before, they came from older runs.
+
+Every other command of the README's table was then run once in that clone,
+one after another, with an empty HOME, and each exited 0 (wall time):
+
+- ``make -j4 results`` 361 s: the thin oxide at tt with the largest input
+  1.247 V (77 GHz mode) and 1.318 V (24 GHz mode), as before;
+- load-design 189 s: predicted worst S21 15.442 dB at 24 GHz and 10.174 dB
+  over 77 to 81 GHz, as before;
+- noise-record 21 s: at ss_hot nf 8.717 dB, NFmin 8.638 dB;
+- crossings 103 s: the only miss is still power_77mode at ff_hot_lv
+  (21.04 mW), a row the specification holds at tt;
+- layout-png 0 s, the picture committed with the tie strips;
+- p1db-sweep 429 s: input P1dB -20.22, -20.16, -15.75 and -22.22 dBm at
+  tt, ss_cold, ss_hot and ff_hot (ss_cold -20.15 before);
+- touchstone 40 s: each file read back with its bench's figures (s21_min_db
+  17.459 at tt and 9.885 at ss_hot in the 77 GHz mode);
+- model-test 31 s, every check passed;
+- datasheet-plots 1 s and datasheet-tables 1 s;
+- mixer-records 546 s: the chain's 2 dB sweep gives -27.42 dBm against the
+  LNA's -19.97 dBm, a margin of -7.446 dB; the mixer's own figures and its
+  conversion plot are unchanged.
+
 The documents' conditions
 -------------------------
 

@@ -41,7 +41,7 @@ The receive chain, `dasl_rx` in `spice/dasl_rx.spice`, puts the W-band quasi-sub
 
 ## Results
 
-Every figure below comes from the `bash .ci/run` of 2026-12-24 18:19 to 18:31 UTC on a clean clone of commit 7b1562c ("Model defaults set to the tt column of the model bench's fit"), with an empty HOME; its figures are the same as in the run of 05:43 UTC on commit b2940ea ("IF amplifier response bench with its own row on the feedback's peaking; chain compression at three levels 6 dB apart"), which had no rows model_defaults_*, and the LNA's figures the same as in the run of 02:15 UTC on commit "Buffer input bench loads the buffer with the retuned coils; its row's reason follows". The drawn cells (cascode24, cascode77, bias_switch, output_buffer) are simulated from their extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors, and the rows model_defaults_gain, model_defaults_level and model_defaults_settling compare the model with its defaults against its fit at tt. Every bench feeds vcc through a 0.5 nH, 0.2 ohm bond wire, and the isolation, K and 24 GHz figures depend on it. `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the rows core_load_cap and buffer_input_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g and the receive chain's chain_p1db_margin failing, both on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The largest input is -10 dBm of available power at the active port. vce_input_min, vce_peak and vce_peak_powerdown are taken at that level, and at 0 dBm vce_peak and vce_input_min are not met. At fast, -40 C and 1.65 V the output buffer's common-base units exceed 1.6 V with the largest input. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
+Every figure below comes from the `bash .ci/run` of 2026-12-25 06:39 to 06:49 UTC on a clean clone of commit 15b3536 ("Model default ip1db_dbm at the tt fit of the core with its substrate tie strips"), with an empty HOME. The drawn cells (cascode24, cascode77, bias_switch, output_buffer) are simulated from their extracted layout and every other cell from its schematic; model_gain_77g compares the SystemVerilog model with those transistors, and the rows model_defaults_gain, model_defaults_level and model_defaults_settling compare the model with its defaults against its fit at tt. Every bench feeds vcc through a 0.5 nH, 0.2 ohm bond wire, and the isolation, K and 24 GHz figures depend on it. `make latchup-ties` found every part of the N+Activ outside NWell within 20 um of a substrate tie in each of the four drawn cells, `signoff run signoff/dasl_core.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the rows core_load_cap and buffer_input_cap and the planted layout fault) and `signoff run signoff/dasl.toml` in SIGNOFF OPEN, with only nf_77g and the receive chain's chain_p1db_margin failing, both on the pending list. off_path_ic is taken at 125 C with each corner's process and supply, the power rows at tt only, the yield at ss_cold and the breakdown rows at ff_hot, as the specification states. The largest input is -10 dBm of available power at the active port. vce_input_min, vce_peak and vce_peak_powerdown are taken at that level, and at 0 dBm vce_peak and vce_input_min are not met. At fast, -40 C and 1.65 V the output buffer's common-base units exceed 1.6 V with the largest input. The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and the model's parameters at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,13 +74,13 @@ Every figure below comes from the `bash .ci/run` of 2026-12-24 18:19 to 18:31 UT
 | decode_midrail (own) | = 1 | 1 | 1 | 1 | 1 |  | met |
 | model_gain_77g (model) | ≤ 1 | 0.002 | 0.005 | 0.008 | 0.005 | dB | met |
 | model_defaults_gain (own, model) | ≤ 0.05 | 0.004 |  |  |  | dB | met |
-| model_defaults_level (own, model) | ≤ 0.05 | 0.003 |  |  |  | dB | met |
-| model_defaults_settling (own, model) | ≤ 1 | 0.015 |  |  |  | % | met |
-| ip1db_79g | ≥ -20 (stretch) | -20.04 | -19.94 | -15.71 | -22.25 | dBm | missed at tt and ff_hot, stretch |
+| model_defaults_level (own, model) | ≤ 0.05 | 0.005 |  |  |  | dB | met |
+| model_defaults_settling (own, model) | ≤ 1 | 0.020 |  |  |  | % | met |
+| ip1db_79g | ≥ -20 (stretch) | -20.03 | -19.96 | -15.71 | -22.25 | dBm | missed at tt and ff_hot, stretch |
 | core_load_cap (own, core alone) | ≤ 66.95 | 59.1 | 62.8 | 66.1 | 56.0 | fF | met |
 | buffer_input_cap (own, buffer alone) | ≤ 59.0 | 55.7 | 58.1 | 57.0 | 52.7 | fF | met |
 
-The five planted circuit and layout faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, C1 of the shared load drawn 10.52 um long instead of 20.52 um fails s21_77g at ss_hot, and the mixer's fault is below. nf_77g stays pending at ss_hot only: the noise budget in `doc/runs.rst` and three recorded attempts (cascode77 with one common-base unit per input unit, the cascode units stacked over the input units, the output buffer drawn with the load centred again) took it from 9.41 to 8.72 dB, and show that the input stage, its cascode and the coils alone leave too little of the 7 dB for the buffer, whose own input loss keeps the load resistance under 74 ohm at ss_hot. The least S21 of the 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz. The signoff run of the whole IP took 638 s of wall time on 8 cores and the whole of `.ci/run` 753 s, which printed 61.9 CPU minutes, within the 90 CPU minutes that CI is held to; the mixer's benches took 9.5 of them and the model bench 7.4. The same benches vary by about a fifth in CPU time from run to run on this machine: the clean-clone runs of them alone have printed from 61.9 to 85.9 CPU minutes, close to the budget at the top. Spread over two cores that is about 40 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 14.4 to 17.7 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the noise budget and its attempts, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
+The five planted circuit and layout faults fail their checks: a start-up leg that never releases fails the row startup, a reference unit's base strap left off fails LVS of the drawn core, a NOR24 gate of the decode taken from the band_sel pin fails decode_midrail, C1 of the shared load drawn 10.52 um long instead of 20.52 um fails s21_77g at ss_hot, and the mixer's fault is below. nf_77g stays pending at ss_hot only: the noise budget in `doc/runs.rst` and three recorded attempts (cascode77 with one common-base unit per input unit, the cascode units stacked over the input units, the output buffer drawn with the load centred again) took it from 9.41 to 8.72 dB, and show that the input stage, its cascode and the coils alone leave too little of the 7 dB for the buffer, whose own input loss keeps the load resistance under 74 ohm at ss_hot. The least S21 of the 40 mismatch samples at ss_cold is 14.41 dB over 77 to 81 GHz. The signoff run of the whole IP took 536 s of wall time on 8 cores and the whole of `.ci/run` 603 s, which printed 48.9 CPU minutes, within the 90 CPU minutes that CI is held to; the mixer's benches took 7.9 of them (8.4 with the mixer's planted fault) and the model bench 5.9. The same benches vary widely in CPU time from run to run on this machine: the clean-clone runs of them alone have printed from 48.9 to 85.9 CPU minutes, close to the budget at the top. Spread over two cores that is 25 to 43 minutes, an estimate, since no 2-core machine has run it. The large bench, the 40 yield samples and the model bench take most of it (`doc/runs.rst` has the CPU seconds of every bench at every corner). K and delta are judged up to 110 GHz. In the 77 GHz mode the path from rfin77 has 14.4 to 17.7 dB of gain at 24 GHz, because the shared load keeps both poles, and the datasheet states it with the other out-of-band figures. The runs behind these figures, the noise budget and its attempts, the CPU table, the crossings, the compression sweep, the model's fit with and without the load fault and the noise breakdown are in `doc/runs.rst`.
 
 The receive chain's own rows, from the same run, are judged at tt in this first cut (the thin oxide at ff_hot); the mixer is simulated from its schematic and, in the chain benches, the core and buffer from their extracted layout. Each gain is the difference of two paced transients with opposite RF phase, with the LO at +6 dBm through 100 ohm, IF 1 GHz at 79 GHz and 100 MHz at 24.1 GHz.
 
@@ -89,18 +89,18 @@ The receive chain's own rows, from the same run, are judged at tt in this first 
 | mixer_gain_77g (own) | ≥ 2 | 3.19 |  | dB | met |
 | mixer_gain_24g (own) | ≥ 2 | 7.72 |  | dB | met |
 | chain_gain_77g (own) | ≥ 10 | 21.33 |  | dB | met |
-| chain_gain_24g (own) | ≥ 14 | 27.14 |  | dB | met |
+| chain_gain_24g (own) | ≥ 14 | 27.12 |  | dB | met |
 | mixer_match_77g (own) | ≤ -10 | -21.94 |  | dB | met |
 | mixer_match_24g (own) | ≤ -10 | -13.34 |  | dB | met |
 | lo_leak (own) | ≤ -40 | -53.48 |  | dBm | met |
 | lo_leak_24g (own) | ≤ -40 | -49.20 |  | dBm | met |
-| chain_p1db_margin (own) | ≥ -1 | -7.31 |  | dB | missed, pending |
+| chain_p1db_margin (own) | ≥ -1 | -7.29 |  | dB | missed, pending |
 | if_peaking (own) | ≤ 1 | 0.05 |  | dB | met |
 | thin_oxide_peak (own) | ≤ 1.2 |  | 1.137 | V | met |
-| thin_oxide_peak_24g (own) | ≤ 1.2 |  | 1.174 | V | met |
+| thin_oxide_peak_24g (own) | ≤ 1.2 |  | 1.173 | V | met |
 | mixer_power (own) | ≤ 10 | 9.11 |  | mW | met |
 
-The chain compresses first: its input P1dB at 79 GHz is -28.62 dBm against the LNA's own -21.31 dBm in the same run (levels 6 dB apart; the 2 dB sweep of `make mixer-records` gives -27.43 and -19.97 dBm), because the LNA's output swings the switches' input by more than the gates' overdrive, and the thin oxide bounds the LO swing that would widen it. The thin-oxide rows are met at ff_hot, where they are judged, but `make results` gives 1.247 V (77 GHz mode) and 1.318 V (24 GHz mode) at tt with the largest input, over the 1.2 V rating, which is on the pending list. The mixer's planted fault, pair B of the tandem switch on the same LO phases as pair A, fails lo_leak (-21.5 dBm at f_LO). The mixer's DSB noise figure is an estimate from the switches' conductance over the LO period (`make mixer-records`): 27.3 to 32.9 dB at 79 GHz, dominated by the IF amplifier's input noise. The mixer's corners, its layout and its block in the model are still to come (`signoff/pending`).
+The chain compresses first: its input P1dB at 79 GHz is -28.60 dBm against the LNA's own -21.31 dBm in the same run (levels 6 dB apart; the 2 dB sweep of `make mixer-records` gives -27.42 and -19.97 dBm), because the LNA's output swings the switches' input by more than the gates' overdrive, and the thin oxide bounds the LO swing that would widen it. The thin-oxide rows are met at ff_hot, where they are judged, but `make results` gives 1.247 V (77 GHz mode) and 1.318 V (24 GHz mode) at tt with the largest input, over the 1.2 V rating, which is on the pending list. The mixer's planted fault, pair B of the tandem switch on the same LO phases as pair A, fails lo_leak (-21.5 dBm at f_LO). The mixer's DSB noise figure is an estimate from the switches' conductance over the LO period (`make mixer-records`): 27.3 to 32.9 dB at 79 GHz, dominated by the IF amplifier's input noise. The mixer's corners, its layout and its block in the model are still to come (`signoff/pending`).
 
 ## Running it
 
