@@ -273,6 +273,21 @@ proc feed {side n x y} {
     lappend span($side,$n) [expr {$y + [lindex $org 1]}]
 }
 
+# a tie strip 0.8 um wide from x, below the tie across the column at ytie
+# down to about ylow: 0.34 n - 0.02 long, since Magic packs its contact cuts
+# at a 0.34 pitch with less than the 0.07 enclosure of Cnt.c at the ends
+proc side_strip {layer x ytie ylow} {
+    set cuts [expr {int(($ytie - 1.1 - $ylow + 0.02) / 0.34)}]
+    rect $layer $x [expr {$ytie - 1.1 - (0.34*$cuts - 0.02)}] [expr {$x+0.8}] [expr {$ytie-1.1}]
+}
+# the strip left of the rows, joined on Metal1 to the left end of the tie at ytie
+proc left_tie {layer ytie ylow} {
+    global XM
+    side_strip $layer [expr {-$XM-2.2}] $ytie $ylow
+    rect m1 [expr {-$XM-2.2}] [expr {$ytie-1.1}] [expr {-$XM-1.4}] [expr {$ytie+0.3}]
+    rect m1 [expr {-$XM-1.4}] [expr {$ytie-0.3}] [expr {-$XM}] [expr {$ytie+0.3}]
+}
+
 # the rows from y = 0 down, with their ties and the joins above them;
 # returns the y of the bottom tie
 proc mos_rows {mos tracksL tracksR} {
@@ -332,15 +347,8 @@ proc mos_rows {mos tracksL tracksR} {
         }
         set ys [expr {$yc+$h+0.75}]; set yd [expr {$yc-$h-0.75}]; set xe [expr {$x0+$X}]
         if {$type eq "p" && $w > 20} {          ;# side ties, joined to the tie above on Metal1
-            # A strip 0.34 n - 0.02 long, since Magic packs its contact cuts at a
-            # 0.34 pitch with less than the 0.07 enclosure of Cnt.c at the ends
-            set cuts [expr {int(($rowtap - 1.1 - ($yc - $h - 0.2) + 0.02) / 0.34)}]
-            set ybottom [expr {$rowtap - 1.1 - (0.34*$cuts - 0.02)}]
-            foreach {xa xb} [list [expr {-$XM-2.2}] [expr {-$XM-1.4}] [expr {$xe+1.6}] [expr {$xe+2.4}]] {
-                rect nsc $xa $ybottom $xb [expr {$rowtap-1.1}]
-            }
-            rect m1 [expr {-$XM-2.2}] [expr {$rowtap-1.1}] [expr {-$XM-1.4}] [expr {$rowtap+0.3}]
-            rect m1 [expr {-$XM-1.4}] [expr {$rowtap-0.3}] [expr {-$XM}] [expr {$rowtap+0.3}]
+            left_tie nsc $rowtap [expr {$yc - $h - 0.2}]
+            side_strip nsc [expr {$xe+1.6}] $rowtap [expr {$yc - $h - 0.2}]
             rect m1 [expr {$xe+1.6}] [expr {$rowtap-1.1}] [expr {$xe+2.4}] [expr {$rowtap-0.5}]
         }
         if {$type eq "n" && $w > 20} {          ;# under the side tie below (LU.b)
@@ -365,13 +373,7 @@ proc mos_rows {mos tracksL tracksR} {
     # the column (LU.b): a substrate tie strip runs down their left side from
     # the tie above the nmos rows, cut to 0.34 n - 0.02 like the n-well strips,
     # and joined to that tie on Metal1
-    if {[info exists nlow]} {
-        set cuts [expr {int(($ntie - 1.1 - $nlow + 0.02) / 0.34)}]
-        set ybottom [expr {$ntie - 1.1 - (0.34*$cuts - 0.02)}]
-        rect psc [expr {-$XM-2.2}] $ybottom [expr {-$XM-1.4}] [expr {$ntie-1.1}]
-        rect m1 [expr {-$XM-2.2}] [expr {$ntie-1.1}] [expr {-$XM-1.4}] [expr {$ntie+0.3}]
-        rect m1 [expr {-$XM-1.4}] [expr {$ntie-0.3}] [expr {-$XM}] [expr {$ntie+0.3}]
-    }
+    if {[info exists nlow]} { left_tie psc $ntie $nlow }
     set bot [expr {$y - 1.0}]
     rect psc [expr {-$XM}] [expr {$bot-0.5}] [expr {$XM}] [expr {$bot+0.5}]
     via [expr {-$XM+0.3}] $bot via1 0.5
